@@ -1,0 +1,111 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures come
+from scratch ngspice runs of the schematic, unless a sign-off run is named.
+
+Multi-finger NMOS out of its bin
+--------------------------------
+
+An ``nfet_01v8`` with W = 4, L = 1 and nf = 2 stopped ngspice with "Dsub is negative". The kit's
+models bin on the finger width, and a 2 um finger at L = 1 lands on a broken bin. A 1.5 um, 2.5 um
+or 3 um finger, or one 2 um finger alone, simulates. We keep every bias device at a 2.5 um finger.
+
+Current ratios that do not follow nf
+------------------------------------
+
+A sink of W = 9, nf = 3 copied a W = 6, nf = 2 diode at 1.79 instead of 1.5. Per finger, the kit's
+models give different currents for the same finger width at different nf (5.8, 4.9 and 5.5 uA at
+3 um and nf = 3, 2 and 1). Every ratio in the OTA, the CMFB and the DAC is now a count of identical
+single-finger instances.
+
+Input pair leaving no room for the tail
+---------------------------------------
+
+With an ``nfet_01v8`` input pair at gm/Id of 10 and 20 um^2, the common source sat at 0.10 V at ss
+and -40 C, with 0.9 V on the gates, which leaves the tail in triode. The pair is now
+``nfet_01v8_lvt`` (W = 9, L = 2.25), which lifts the source to 0.20 V at the same point.
+
+PMOS range switches open at ss and -40 C
+----------------------------------------
+
+With PMOS-only switches between the diode and the gates of mirror units 2 to 4, the high range's
+cutoff fell to 6.6 MHz at ss, -40 C and 1.62 V. The diode node sits at 0.74 V there, below what a
+``pfet_01v8`` switch needs to conduct. The switches are now transmission gates of lvt devices,
+and the high range gives 28 MHz at the same point with the bench's fixed 10 uA bias.
+
+Common-mode offset from unmatched mirror drains
+-----------------------------------------------
+
+The first output stage left the output common mode 20 to 30 mV above vcm at tt. The diode's drain
+sat 0.3 V lower than the unit devices' drains, and the short lvt devices copied with a 7% error,
+which the CMFB could only absorb by steering. The diode is now cascoded like the units
+(wide-swing), each mirror unit has its own cascode so that the current density does not change with
+range, and the CMFB diode is cascoded like the sinks. The offset fell below 2 mV at tt.
+
+Mirror units in triode
+----------------------
+
+Units of W = 2, L = 0.35 had a saturation voltage of 0.35 V at tt and 0.47 V at ff and 125 C, more
+than the 0.33 V left across them, and the output common mode moved by 60 mV at ff. The units are
+now W = 5, L = 0.5, which also cut the copy error at ff and 125 C from 25% to 10%: at L = 0.35 the
+drain-induced barrier lowering of the hot lvt devices made the 0.1 V difference between the diode's
+and the units' drains a 25% current error.
+
+Off mirror units leaking at ff and 125 C
+----------------------------------------
+
+In the low range, the three unused lvt units with their gates at vdd leaked 1.4 uA each into the
+outputs at ff and 125 C, and the output common mode rose by 0.12 V. Their cascodes are now switched
+off with them (node vcq), so two off devices stand in series.
+
+Common-mode loop at X in the high range
+---------------------------------------
+
+The first CMFB bench gave 25 degrees of phase margin at node X in the high range at code 15 (tt),
+with 80 degrees in the low range. In the high range the cmc diode drove the gates of 16 sink devices
+of W = 5, L = 1 (0.5 pF), which put its pole near 34 MHz, under the loop's 53 MHz crossing. The
+sinks are now W = 2.5, L = 0.5, and the CMFB current doubles to 20 uA per pair, which doubles the
+diode's gm at the same loop gain. The worst case is now 62 degrees (tt).
+
+A fixed current into the cmc diode latched the filter
+-----------------------------------------------------
+
+Adding a fixed 10 uA into the cmc diode, to lower the loop gain, gave an operating point with both
+integrator nodes at 0 V. The sinks then stay half on while the sense pairs are off, and with X low
+the input pairs of G2 and G3 are off too, so nothing pulls the outputs up. The fixed current was
+taken out, and the CMFB current itself was raised instead (previous note).
+
+High range cutoff 18% above four times the low range
+----------------------------------------------------
+
+At the same code, the high range's cutoff is 4.7 to 4.8 times the low range's instead of the 4.2
+that the plan expected. The mirror's diode node has its pole near 170 MHz in the high range, where
+it carries five gates, and the 7 degrees of excess phase at 20 MHz raise Q and the cutoff. The
+high range therefore trims about four codes lower than the low range (code 3 against 7 at tt). This
+is left open: a series resistor under each integrating capacitor would add the matching phase lead.
+
+Noise above the limit
+---------------------
+
+The noise bench (sign-off run ``signoff sim signoff/nepta.toml noise``, schematic, tt) gives
+254, 297 and 359 uVrms at -40, 27 and 125 C against the limit of 250. The largest contributors are
+the channel noise of the eight input devices (65 to 72 uV each), then the mirror diodes (40 uV).
+The high range trims to code 3, which leaves the input pairs at two thirds of their planned current.
+This row stays open; the next steps are lower-gm sinks and mirrors and larger capacitors.
+
+Trim decoder glitch on a live range switch
+------------------------------------------
+
+The first decoder selected the code first and then decoded it. In transistors, a live range switch
+from code 7 to code 8 glitched the held bit therm_8 by 1.3 V. The decoder now decodes trim_lo and
+trim_hi apart and selects each bit with one mux2 cell, which the synthesis script checks by count.
+Held outputs then move by less than 0.01 mV.
+
+Slow operating points in the trim search
+----------------------------------------
+
+Each operating point of the whole IP took about 5 s, because ngspice's direct Newton step failed
+and gmin stepping followed. The command benches set ``gminsteps=0``, which goes straight to source
+stepping and converges in about 1 s. They also set the trim pins by altering their sources, since
+each ``reset`` reloaded the circuit in 15 s.

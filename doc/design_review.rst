@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was read twice by reviewers who had no part in it, and nothing was simulated for either
+reading. The first reading gave DR-1 to DR-9, the second DR-10 to DR-13. Each row gives the failing
+case, its severity, the fix or the reason for none, and the bench, row or test that covers it. A
+fault that is not built yet is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - With separate output mirrors in G1 and G4, the DC gain spreads by 0.4 to 0.7 dB at one sigma
+       over mismatch.
+     - high
+     - G1 and G4 share their mirror diodes, so the DC gain is the ratio of two NMOS pairs.
+     - rows dc_gain_lo and dc_gain_hi (10 samples); the gm_cell mirror ratio is not printed yet
+       (pending)
+   * - DR-2
+     - At ss, -40 C and 1.62 V the standard PMOS diode pulls the input pair out of saturation.
+     - high
+     - lvt diodes and mirrors, a wide-swing diode and cascode biases from replicas of ib.
+     - bench headroom: worst saturation margin of the signal path at codes 0 and 15, both ranges,
+       35 mV of input; 37 mV at ss, -40 C, 1.62 V
+   * - DR-3
+     - Node X carries three CMFB loops. Breaking one measures a meaningless margin.
+     - high
+     - The cmfb bench breaks every CMFB of a node at once and injects voltage and current there.
+     - row cmfb_pm, at X, at Y with and without the load, both ranges, codes 0 and 15
+   * - DR-4
+     - With a constant reference, the held-code cutoff moves by +31% at -40 C.
+     - high
+     - PTAT reference on iref in every bench.
+     - rows cutoff_temp_lo and cutoff_temp_hi
+   * - DR-5
+     - Input noise at 125 C reaches 250 to 290 uVrms.
+     - high
+     - Larger capacitors and input devices, PTAT reference. The first cut still misses (see the
+       design notes).
+     - row noise, which prints the five largest contributors
+   * - DR-6
+     - Trim quantisation and supply sensitivity exceed the 5% budget.
+     - high
+     - gm/Id of 8 to 10, supply sensitivity checked at three supplies.
+     - rows cutoff_lo and cutoff_hi at 1.62, 1.8 and 1.98 V
+   * - DR-7
+     - One trim port for two codes leaves a range 7% off at a live range switch.
+     - high
+     - trim_lo and trim_hi, selected by range in the decoder with one mux a bit.
+     - row function_tt (live switch, unequal codes), rows logic_bench and logic_reset
+   * - DR-8
+     - The sampler's charge leaves C2 at every hold phase.
+     - high
+     - The rows keep the sampler in track. C2's MIM part equals the 4 pF load.
+     - a clocked-sampler run, not built yet (pending)
+   * - DR-9
+     - Start-up criterion, CMFB bias, mirror pole and CI time.
+     - low
+     - Start-up reads the output common mode, the CMFB takes its bias from the OTA's ib diode, the
+       trim search reads a handful of AC points a code.
+     - row startup; trim tests
+   * - DR-10
+     - With the CMFB diode switched 1:4 with the sinks, the sink current cannot follow the 4:1
+       range change, and the high range's outputs rise towards the supply.
+     - high
+     - The cmc diode stays fixed and only the sinks switch. The high range's loop at X then has
+       four times the gain and four times the gate load on cmc, so the sinks were made small and
+       the CMFB current doubled (design notes).
+     - row cmfb_pm at X, high range, code 15
+   * - DR-11
+     - THD and DC gain measured at code 8 miss the low codes that fast parts trim to.
+     - high
+     - The thd and dcgain benches trim at 27 C and 1.8 V and hold the codes, and the project's own
+       row thd_ff_cold adds the fast process at -40 C.
+     - rows thd, dc_gain_lo, dc_gain_hi, thd_ff_cold
+   * - DR-12
+     - No bench checks the DAC's range and largest step, so a swapped or dead leg passes every row.
+     - high
+     - A bias_dac bench sweeps all 16 codes and prints the end ratios, the largest and smallest
+       step and the match of the four outputs.
+     - the project's rows dac_step, dac_ratio_lo, dac_ratio_hi and dac_match
+   * - DR-13
+     - The rows that the specification sets on the extracted core sit in a configuration of
+       schematics, so a layout that adds load on cmc would pass.
+     - high
+     - The drawn gm_cell gets a configuration of kind analog that runs the cutoff and cmfb benches
+       on the biquad with all four gm_cells extracted, at the locked rows' limits and conditions.
+     - not built yet (pending)

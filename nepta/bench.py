@@ -1,0 +1,155 @@
+"""Decks around the whole IP for the command benches, and the trim that they share."""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from nepta import raw, trim
+from nepta.session import Session
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGETS = {"lo": 5e6, "hi": 20e6}
+TRIM_TEMP, TRIM_VDD = 27, 1.8
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    """What sign-off hands a command bench: the corner's header, the cells and a folder."""
+
+    header: Path
+    netlist: Path
+    folder: Path
+    temp: float
+    vdd: float
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"{', '.join(missing)} not set: run this bench through signoff")
+        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+                   float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+
+    def header_at(self, temp, vdd, name):
+        """A copy of the header with its temperature and supply changed; models and seed stay."""
+        text = self.header.read_text()
+        text, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
+        text, supplies = re.subn(r"(?m)^\.param vdd=\S+", f".param vdd={vdd}", text)
+        if temps != 1 or supplies != 1:
+            raise BenchError(f"{self.header}: expected one .temp and one .param vdd line, found {temps} and {supplies}")
+        path = self.folder / name
+        path.write_text(text)
+        return path
+
+
+def deck(header, netlist, lines, title):
+    """The IP in its fixture, with this header and these cells, and a deck's own lines."""
+    # Source stepping finds the operating point in about a second, where
+    # gmin stepping took five and first failed. It also ramps the supplies
+    # as a power-up does.
+    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
+                      f'.include "{ROOT / "benches" / "fixture.sp"}"', ".param code_lo=8 code_hi=8 range_hi=0 cload=4p",
+                      ".option gminsteps=0", *lines, ".end", ""])
+
+
+def pin_levels(vdd, code_lo, code_hi, range_hi):
+    """Levels of the fixture's static pin sources (trim_lo, trim_hi, range) for these settings."""
+    levels = {}
+    for prefix, code in (("vtl", code_lo), ("vth", code_hi)):
+        if code not in range(16):
+            raise BenchError(f"trim code {code} is not 0 to 15")
+        for bit in range(4):
+            levels[f"{prefix}{bit}"] = vdd * ((code >> bit) & 1)
+    levels["vrg"] = vdd * int(range_hi)
+    return levels
+
+
+def pin_commands(vdd, code_lo, code_hi, range_hi):
+    """Commands that set the pins by altering their sources, so that no reset reloads the circuit."""
+    lines = []
+    for source, level in pin_levels(vdd, code_lo, code_hi, range_hi).items():
+        points = f"0 {level} 1e-6 {level}" + f" 1 {level} 1.000000001 {level}" * (source == "vrg")
+        lines.append(f"alter @{source}[pwl] = [ {points} ]")
+    return "\n".join(lines)
+
+
+# A sine rides on each AC source for the transient benches; its amplitude starts at 0.
+AC_SOURCES = ["vsp sp vref dc 0 ac 0.5 sin(0 0 1meg)", "vsn sn vref dc 0 ac -0.5 sin(0 0 1meg)"]
+
+# One source drives both sides through ideal baluns, so that .noise refers to one input.
+NOISE_SOURCES = ["vdiff nd 0 dc 0 ac 1", "esp sp vref nd 0 0.5", "esn sn vref nd 0 -0.5"]
+
+
+class Filter:
+    """An ngspice session on the whole IP with an AC source, for trims and sweeps."""
+
+    def __init__(self, header, netlist, folder, name, vdd, sources=AC_SOURCES):
+        self.folder = Path(folder)
+        self.name = name
+        self.vdd = vdd
+        self.count = 0
+        self.session = Session(deck(header, netlist, sources, f"nepta {name}"), folder, name)
+
+    def raw(self):
+        """A fresh raw-file name in the run's folder."""
+        self.count += 1
+        return self.folder / f"{self.name}_{self.count}.raw"
+
+    def set(self, code_lo=8, code_hi=8, range_hi=0):
+        self.session.command(pin_commands(self.vdd, code_lo, code_hi, range_hi))
+
+    def response(self, start, stop, points, spacing="lin"):
+        """Differential response at the IP's outputs, as (frequency, complex gain)."""
+        path = self.raw()
+        self.session.command(f"ac {spacing} {points} {start} {stop}\nset filetype=ascii\n"
+                             f"let h = v(outp) - v(outn)\nwrite {path.name} h")
+        plot = raw.read_plot(path)
+        return plot.scale.real, np.asarray(plot["h"])
+
+    def trim_response(self, target):
+        """The response on the trim search's points: the reference, then the window."""
+        points = trim.ac_points(target)
+        f0, h0 = self.response(points[0], points[0], 1)
+        f1, h1 = self.response(points[1], points[-1], len(points) - 1)
+        return np.concatenate([f0, f1]), np.concatenate([h0, h1])
+
+    def trim(self, band):
+        """Production trim of one range at the session's conditions."""
+        target = TARGETS[band]
+
+        def response_at(code):
+            self.set(**{f"code_{band}": code, "range_hi": int(band == "hi")})
+            freq, response = self.trim_response(target)
+            # the window's own frequencies, to undo ngspice's rounding of lin steps
+            return trim.ac_points(target), response
+
+        return trim.search(response_at, target)
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
+def measured(run, name, sources=AC_SOURCES):
+    """A session at the run's own supply and temperature."""
+    return Filter(run.header, run.netlist, run.folder, name, run.vdd, sources)
+
+
+def trimmed_codes(run, bands=("lo", "hi")):
+    """Trim each range at 27 C and 1.8 V on this run's process and sample."""
+    header = run.header_at(TRIM_TEMP, TRIM_VDD, "header_trim.spice")
+    with Filter(header, run.netlist, run.folder, "trim", TRIM_VDD) as circuit:
+        return {band: circuit.trim(band) for band in bands}

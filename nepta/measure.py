@@ -1,0 +1,190 @@
+"""Cutoff, gain and THD measurements on simulated responses."""
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+HALF_POWER_DB = 10 * np.log10(2)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _finite(name, values):
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+
+
+def _frequency_response(freq, response):
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response)
+    if freq.ndim != 1 or response.shape != freq.shape:
+        raise MeasureError(f"frequency and response differ in shape ({freq.shape} and {response.shape})")
+    if freq.size < 2:
+        raise MeasureError(f"need at least two frequency points, got {freq.size}")
+    _finite("frequency", freq)
+    _finite("response", response)
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must be positive and strictly increasing")
+    return freq, response
+
+
+def magnitude_db(response):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(np.asarray(response)))
+
+
+def gain_db(response):
+    """Gain in dB at the first (lowest) frequency point."""
+    response = np.atleast_1d(np.asarray(response))
+    if response.size == 0:
+        raise MeasureError("empty response")
+    _finite("response", response[:1])
+    if response[0] == 0:
+        raise MeasureError("response is zero at the lowest frequency")
+    return float(magnitude_db(response[0]))
+
+
+def cutoff(freq, response, reference_db=None):
+    """-3 dB frequency, relative to the lowest frequency point or to reference_db."""
+    freq, response = _frequency_response(freq, response)
+    level_db = magnitude_db(response)
+    if reference_db is None:
+        reference_db = gain_db(response)
+    threshold = reference_db - HALF_POWER_DB
+
+    # first downward crossing
+    above = level_db >= threshold
+    crossings = np.flatnonzero(above[:-1] & ~above[1:])
+    if crossings.size == 0:
+        raise MeasureError(f"response never falls through {threshold:.2f} dB between "
+                           f"{freq[0]:.4g} and {freq[-1]:.4g} Hz")
+    i = crossings[0]
+
+    # linear in dB against log frequency
+    if np.isinf(level_db[i + 1]):
+        return float(freq[i + 1])
+    fraction = (level_db[i] - threshold) / (level_db[i] - level_db[i + 1])
+    log_freq = np.log(freq[i]) + fraction * (np.log(freq[i + 1]) - np.log(freq[i]))
+    return float(np.exp(log_freq))
+
+
+def thd(time, signal, fundamental_hz, harmonics=9, periods=None):
+    """THD in dBc over whole periods at the end of a settled transient."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape:
+        raise MeasureError(f"time and signal differ in shape ({time.shape} and {signal.shape})")
+    if time.size < 4:
+        raise MeasureError(f"need at least four time points, got {time.size}")
+    _finite("time", time)
+    _finite("signal", signal)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must be strictly increasing")
+    if not fundamental_hz > 0:
+        raise MeasureError(f"fundamental must be positive, got {fundamental_hz}")
+    if harmonics < 2:
+        raise MeasureError(f"need harmonics up to at least 2, got {harmonics}")
+
+    # window of whole periods
+    period = 1 / fundamental_hz
+    duration = time[-1] - time[0]
+    if duration < period * (1 - 1e-9):
+        raise MeasureError(f"record of {duration:.4g} s is shorter than one period ({period:.4g} s)")
+    if periods is None:
+        periods = max(1, int(np.floor(duration / 2 / period * (1 + 1e-9))))
+    elif periods < 1 or periods * period > duration * (1 + 1e-9):
+        raise MeasureError(f"{periods} periods of {period:.4g} s do not fit in a {duration:.4g} s record")
+    periods = int(periods)
+
+    # The simulator's time steps are uneven, so we resample onto a uniform
+    # grid. At 50 points a period a cubic spline adds distortion near
+    # -130 dBc, where linear interpolation would add about -70 dBc.
+    per_period = max(256, 4 * (harmonics + 1))
+    count = periods * per_period
+    start = max(time[-1] - periods * period, time[0])
+    grid = start + np.arange(count) * (period / per_period)
+    uniform = CubicSpline(time, signal)(grid)
+
+    # harmonic powers
+    spectrum = np.abs(np.fft.rfft(uniform - uniform.mean()))
+    fundamental = spectrum[periods] ** 2
+    if fundamental == 0:
+        raise MeasureError(f"no signal at the fundamental ({fundamental_hz:.4g} Hz)")
+    distortion = np.sum(spectrum[periods * np.arange(2, harmonics + 1)] ** 2)
+    if distortion == 0:
+        return -np.inf
+    return float(10 * np.log10(distortion / fundamental))
+
+
+def tone_amplitudes(time, signal, frequencies, start, stop):
+    """Peak amplitude of each tone over [start, stop], by a least-squares fit of sines, cosines and an offset."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape:
+        raise MeasureError(f"time and signal differ in shape ({time.shape} and {signal.shape})")
+    _finite("time", time)
+    _finite("signal", signal)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must be strictly increasing")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the record ({time[0]:.4g} to {time[-1]:.4g} s)")
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size == 0 or np.any(frequencies <= 0):
+        raise MeasureError("tone frequencies must be positive")
+
+    # Resampled at 16 points a period of the fastest tone; the fit needs
+    # no whole number of periods, but the window should hold several.
+    count = int(np.ceil(16 * frequencies.max() * (stop - start))) + 1
+    grid = np.linspace(start, stop, count)
+    uniform = CubicSpline(time, signal)(grid)
+    phases = 2 * np.pi * np.outer(grid, frequencies)
+    basis = np.hstack([np.sin(phases), np.cos(phases), np.ones((count, 1))])
+    solution, *_ = np.linalg.lstsq(basis, uniform, rcond=None)
+    sines, cosines = solution[:frequencies.size], solution[frequencies.size:2 * frequencies.size]
+    return np.hypot(sines, cosines)
+
+
+def settling_time(time, signal, target, band, start, stop):
+    """Time from start until the signal enters target +- band and stays there up to stop."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape:
+        raise MeasureError(f"time and signal differ in shape ({time.shape} and {signal.shape})")
+    _finite("signal", signal)
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no points between {start:.4g} and {stop:.4g} s")
+    window_time, window = time[inside], signal[inside]
+    outside = np.abs(window - target) > band
+    if outside[-1]:
+        raise MeasureError(f"the signal is still {window[-1] - target:+.4g} from its target at {window_time[-1]:.4g} s")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(window_time[last + 1] - start)
+
+
+def loop_gain(voltage_ratio, current_ratio):
+    """Loop gain from the two injections at one break (Middlebrook): T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    voltage_ratio = np.asarray(voltage_ratio, dtype=complex)
+    current_ratio = np.asarray(current_ratio, dtype=complex)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin(freq, loop):
+    """Phase margin in degrees at the first unity crossing of the loop gain's magnitude."""
+    freq, loop = _frequency_response(freq, loop)
+    level_db = magnitude_db(loop)
+    if level_db[0] <= 0:
+        raise MeasureError(f"loop gain is below unity at the first point ({freq[0]:.4g} Hz)")
+    crossings = np.nonzero((level_db[:-1] > 0) & (level_db[1:] <= 0))[0]
+    if crossings.size == 0:
+        raise MeasureError(f"loop gain never falls through unity between {freq[0]:.4g} and {freq[-1]:.4g} Hz")
+    i = crossings[0]
+    phase = np.unwrap(np.angle(loop))
+    fraction = level_db[i] / (level_db[i] - level_db[i + 1])
+    at_crossing = phase[i] + fraction * (phase[i + 1] - phase[i])
+    # A negative-feedback loop starts near 0 degrees here (T = -return/injected).
+    return float(180 + np.degrees(at_crossing - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))), \
+        float(np.exp(np.log(freq[i]) + fraction * (np.log(freq[i + 1]) - np.log(freq[i]))))

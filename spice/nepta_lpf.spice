@@ -1,0 +1,55 @@
+* nepta_lpf: Tow-Thomas biquad of four gm_cells, with its bias DAC and trim decoder
+
+.subckt nepta_lpf inp inn outp outn vcm iref trim_lo_0 trim_lo_1 trim_lo_2 trim_lo_3
++ trim_hi_0 trim_hi_1 trim_hi_2 trim_hi_3 range vdd vss
+
+* trim decoder and bias
+xdec trim_lo_0 trim_lo_1 trim_lo_2 trim_lo_3 trim_hi_0 trim_hi_1 trim_hi_2 trim_hi_3 range
++ therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8 therm_9 therm_10
++ therm_11 therm_12 therm_13 therm_14 rng rng_b vdd vss trim_dec
+xdac iref therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_8 therm_9
++ therm_10 therm_11 therm_12 therm_13 therm_14 ib1 ib2 ib3 ib4 vdd vss bias_dac
+
+* G1 input, G2 damping at X, G3 X to Y, G4 Y back to X
+* Each OTA inverts (dp mirrors to outn). G4's inputs are crossed so that the
+* X-Y loop is negative, and the output is in phase with the input at DC.
+* G1 and G4 share their mirror diodes, so the DC gain is the ratio of their pairs.
+xg1 inp inn xp xn d14p d14n vcm ib1 rng rng_b vdd vss gm_cell
+xg2 xp xn xp xn d2p d2n vcm ib2 rng rng_b vdd vss gm_cell
+xg3 xp xn outp outn d3p d3n vcm ib3 rng rng_b vdd vss gm_cell
+xg4 outn outp xp xn d14p d14n vcm ib4 rng rng_b vdd vss gm_cell
+
+* integrating capacitors, top plate on the signal
+* C1 = 3.9 pF a side. C2 = 3.9 pF plus the 4 pF sampler, so C2 = 2 C1 and Q = 0.71.
+xc1p xp vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
+xc1n xn vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
+
+* wire estimates
+cw_xp xp vss 30f
+cw_xn xn vss 30f
+cw_outp outp vss 25f
+cw_outn outn vss 25f
+cw_d14p d14p vss 10f
+cw_d14n d14n vss 10f
+cw_rng rng vss 80f
+cw_rng_b rng_b vss 80f
+cw_vcm vcm vss 60f
+cw_iref iref vss 10f
+cw_therm_0 therm_0 vss 20f
+cw_therm_1 therm_1 vss 20f
+cw_therm_2 therm_2 vss 20f
+cw_therm_3 therm_3 vss 20f
+cw_therm_4 therm_4 vss 20f
+cw_therm_5 therm_5 vss 20f
+cw_therm_6 therm_6 vss 20f
+cw_therm_7 therm_7 vss 20f
+cw_therm_8 therm_8 vss 20f
+cw_therm_9 therm_9 vss 20f
+cw_therm_10 therm_10 vss 20f
+cw_therm_11 therm_11 vss 20f
+cw_therm_12 therm_12 vss 20f
+cw_therm_13 therm_13 vss 20f
+cw_therm_14 therm_14 vss 20f
+.ends nepta_lpf
