@@ -52,12 +52,9 @@ class Run:
 
 def deck(header, netlist, lines, title):
     """The IP in its fixture, with this header and these cells, and a deck's own lines."""
-    # Source stepping finds the operating point in about a second, where
-    # gmin stepping took five and first failed. It also ramps the supplies
-    # as a power-up does.
     return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"',
                       f'.include "{ROOT / "benches" / "fixture.sp"}"', ".param code_lo=8 code_hi=8 range_hi=0 cload=4p",
-                      ".option gminsteps=0", *lines, ".end", ""])
+                      *lines, ".end", ""])
 
 
 def pin_levels(vdd, code_lo, code_hi, range_hi):
@@ -115,11 +112,18 @@ class Filter:
         return plot.scale.real, np.asarray(plot["h"])
 
     def trim_response(self, target):
-        """The response on the trim search's points: the reference, then the window."""
+        """The response on the trim search's points, from one sweep, so one operating point a code.
+
+        A linear sweep in steps of the reference (a hundredth of the target) passes through
+        every point of the window.
+        """
         points = trim.ac_points(target)
-        f0, h0 = self.response(points[0], points[0], 1)
-        f1, h1 = self.response(points[1], points[-1], len(points) - 1)
-        return np.concatenate([f0, f1]), np.concatenate([h0, h1])
+        steps = int(round(points[-1] / points[0]))
+        freq, response = self.response(points[0], points[-1], steps)
+        chosen = [int(np.argmin(np.abs(freq - point))) for point in points]
+        if not np.allclose(freq[chosen], points, rtol=1e-6):
+            raise BenchError(f"the sweep from {points[0]:.6g} Hz missed the trim frequencies")
+        return freq[chosen], response[chosen]
 
     def trim(self, band):
         """Production trim of one range at the session's conditions."""
@@ -128,7 +132,7 @@ class Filter:
         def response_at(code):
             self.set(**{f"code_{band}": code, "range_hi": int(band == "hi")})
             freq, response = self.trim_response(target)
-            # the window's own frequencies, to undo ngspice's rounding of lin steps
+            # the window's own frequencies, to undo ngspice's rounding
             return trim.ac_points(target), response
 
         return trim.search(response_at, target)

@@ -1,0 +1,134 @@
+Nepta design
+============
+
+Nepta is a Tow-Thomas biquad of four equal transconductors with grounded MIM capacitors on both
+sides of its two integrator nodes, X and Y. G1 drives X from the input, G2 loads X and sets Q, G3
+integrates X onto Y, and G4 feeds Y back to X. With all four equal,
+
+.. math::
+
+   H(s) = \frac{G^2}{s^2 C_1 C_2 + s C_2 G + G^2}, \qquad
+   \omega_0 = \frac{G}{\sqrt{C_1 C_2}}, \qquad Q = \sqrt{C_1 / C_2}.
+
+C1 is a 3.9 pF MIM capacitor a side. C2 is the same MIM capacitor plus the 4 pF a side of the ADC's
+sampling stage, so Q is about 0.71 and the -3 dB frequency equals f0. The cutoff is set by G, and G
+by the bias current, which the trim code scales.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - use
+   * - inp, inn
+     - in
+     - differential input at vcm, from a source of about 1 kOhm a side
+   * - outp, outn
+     - out
+     - differential output at vcm, into the ADC's sampling stage (2 pF differential in track)
+   * - vcm
+     - in
+     - 0.9 V common mode from the ADC's reference
+   * - iref
+     - in
+     - 10 uA at 27 C into the IP, proportional to absolute temperature
+   * - trim_lo[3:0], trim_hi[3:0]
+     - in
+     - trim code of each range, static CMOS levels, code 0 is the lowest current
+   * - range
+     - in
+     - 0 selects 5 MHz, 1 selects 20 MHz; it may switch while the filter runs
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V
+
+Transconductor
+--------------
+
+Each transconductor (``gm_cell``) is a current-mirror OTA, ``ota_cm``, with its own common-mode
+feedback, ``cmfb_dda``. An lvt NMOS pair (W = 9 um, L = 2.25 um, 20 uA each at code 7.5) feeds two
+PMOS diodes, and each diode drives an output mirror of four unit devices, so G = M gm1 with M = 4.
+In the low range three units of each mirror have their gates switched from the diode to vdd, and
+their cascodes are switched off with them, so M = 1 and one tail current serves both ranges. The
+output sinks are four units as well and switch with the mirror units. Their gate, cmc, is driven
+by a fixed cascoded diode that takes the CMFB's current, so the sinks follow the 4:1 change of the
+mirror.
+
+The diodes are cascoded like the mirror units (a wide-swing diode), so that a diode and a unit see
+the same drain voltage and copy to within 1.5% at tt. Each unit has its own cascode, which keeps
+the current density of the active units the same in both ranges. Every current ratio is a count of
+identical single-finger devices, because the kit's multi-finger models do not scale by nf.
+
+The CMFB is a differential-difference pair: outp against vcm and outn against vcm, each pair with a
+20 uA tail from the OTA's bias diode. The sense currents sum in a PMOS diode whose copy flows into the
+cmc diode. Node X carries the CMFBs of G1, G2 and G4, and its loop has three times the gain of one
+cell's, so the loop is judged per node.
+
+G1 and G4 share their mirror diodes (dp, dn). One mirror then carries the current of both input
+pairs, and the DC gain is the ratio of two NMOS pairs rather than of two PMOS mirrors.
+
+Bias and trim
+-------------
+
+The bias generator, ``bias_dac``, copies iref into a base of eight strings and fifteen switched
+legs, whose lengths set a geometric law, ib = 0.5 iref 4^(code/15). Each step is then 9.68%, and
+the span is 0.5x to 2x. A cascoded PMOS mirror copies the trimmed current to the four outputs
+ib1 to ib4. The decoder, ``trim_dec``, decodes trim_lo and trim_hi into thermometer codes and
+selects each bit with one mux2 cell, so that a live range switch cannot glitch a held bit.
+
+Production trim reads a handful of AC points for a code: one at a hundredth of the target for the
+reference, and seven from 0.88 to 1.12 of the target. It bisects on whether the code's cutoff lies
+above the target, then takes the nearer of the two codes around it. It lands on the code that a
+search over all sixteen would pick, and it says so when no code can reach the target.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - form
+     - figures
+   * - cutoff
+     - command: trims both ranges at 27 C and 1.8 V, then AC at the run's supply and temperature
+     - fc_lo_err_pct, fc_hi_err_pct, the codes, and the errors at code 8
+   * - dcgain
+     - command: trims, then AC at 100 Hz
+     - gain_lo_db, gain_hi_db
+   * - thd
+     - command: trims the low range, then a 1 MHz transient at 100 and 200 mVpp
+     - thd_dbc, thd200_dbc
+   * - noise
+     - command: trims the high range, then .noise from 1 kHz to 20 MHz
+     - vn_uvrms and the five largest contributors
+   * - cmfb
+     - command: breaks every CMFB of a node at its cmc wire, with a voltage and a current injection
+     - pm_deg, the worst of X and Y (with and without the load), both ranges, codes 0 and 15
+   * - power
+     - command: trims the high range, then a transient
+     - p_mw
+   * - top
+     - deck: code 15, high range
+     - fc_hi_mhz
+   * - function
+     - deck from a supply ramp: low range with two tones, range switched live, high range with two
+       tones, unequal codes
+     - rejection_db, startup_us
+   * - headroom
+     - deck: codes 0 and 15, both ranges, 35 mV of input
+     - sat_margin_mv
+   * - bias_dac
+     - deck: all 16 codes
+     - ratio_lo, ratio_hi, step_max_pct, step_min_pct, match_pct
+   * - logic
+     - command: the decoder's Icarus testbench and reset test, RTL and gates
+     - failures, x_outputs
+
+Every bench drives iref from a PTAT source, vcm through 1 kOhm, the input through 1 kOhm a side,
+and loads the outputs with the sampler in track. The command benches share their deck and trim code
+(``nepta/bench.py``), and they set the trim pins by altering their sources, so a search keeps its
+mismatch sample and never reloads the circuit.
