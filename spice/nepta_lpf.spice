@@ -21,10 +21,18 @@ xg4 outn outp xp xn d14p d14n vcm ib4 rng rng_b vdd vss gm_cell
 
 * integrating capacitors, top plate on the signal
 * C1 = 3.9 pF a side. C2 = 3.9 pF plus the 4 pF sampler, so C2 = 2 C1 and Q = 0.71.
-xc1p xp vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
-xc1n xn vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
-xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
-xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
+xc1p c1p vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
+xc1n c1n vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
+xc2p c2p vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
+xc2n c2n vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
+
+* phase lead under each capacitor, about 350 Ohm of poly
+* The mirror's pole near 170 MHz lags each integrator by 7 degrees at 20 MHz, which raised the
+* high range's cutoff 18% above four times the low range's. The zero of R and C cancels most of it.
+xr1p xp c1p sky130_fd_pr__res_generic_po w=1 l=7 mult=1
+xr1n xn c1n sky130_fd_pr__res_generic_po w=1 l=7 mult=1
+xr2p outp c2p sky130_fd_pr__res_generic_po w=1 l=7 mult=1
+xr2n outn c2n sky130_fd_pr__res_generic_po w=1 l=7 mult=1
 
 * wire estimates
 cw_xp xp vss 30f
