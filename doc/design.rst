@@ -14,6 +14,11 @@ C1 is a 3.9 pF MIM capacitor a side. C2 is the same MIM capacitor plus the 4 pF 
 sampling stage, so Q is about 0.71 and the -3 dB frequency equals f0. The cutoff is set by G, and G
 by the bias current, which the trim code scales.
 
+Each capacitor sits under a 350 Ohm poly resistor. The OTA's mirror pole lags each integrator by
+about 7 degrees at 20 MHz, which raises Q, and the zero of the resistor and the capacitor gives
+that phase back. Without it the high range's cutoff was 18% above four times the low range's, and
+the high range trimmed four codes lower.
+
 Pins
 ----
 
@@ -124,6 +129,9 @@ Benches
    * - bias_dac
      - deck: all 16 codes
      - ratio_lo, ratio_hi, step_max_pct, step_min_pct, match_pct
+   * - gm_cell
+     - deck: one cell from the DAC at code 8, outputs held at vcm
+     - g_lo_us, g_hi_us, mirror_ratio, lag_hi_deg
    * - logic
      - command: the decoder's Icarus testbench and reset test, RTL and gates
      - failures, x_outputs

@@ -20,8 +20,8 @@ fault that is not built yet is listed in ``signoff/pending``.
        over mismatch.
      - high
      - G1 and G4 share their mirror diodes, so the DC gain is the ratio of two NMOS pairs.
-     - rows dc_gain_lo and dc_gain_hi (10 samples); the gm_cell mirror ratio is not printed yet
-       (pending)
+     - rows dc_gain_lo and dc_gain_hi (10 samples); the gm_cell bench prints one cell's G in both
+       ranges and their ratio (row mirror_ratio)
    * - DR-2
      - At ss, -40 C and 1.62 V the standard PMOS diode pulls the input pair out of saturation.
      - high
