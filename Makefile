@@ -3,6 +3,7 @@
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 VENV_PYTHON = .venv/bin/python
+VENV = .venv/requirements.txt
 LEAVES = ota_cm cmfb_dda bias_dac
 
 .PHONY: all netlists test signoff filter clean
@@ -30,17 +31,23 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlists: xschem wrote no subcircuit $* (see build/xschem/$*.log)" >&2; rm -f $@; exit 1; }
 	@if grep -qE '(^| )net[0-9]+( |$$)' $@; then echo "netlists: unlabelled net in $@" >&2; rm -f $@; exit 1; fi
 
+# pinned Python packages
+$(VENV): requirements.txt
+	$(PYTHON) -m venv .venv
+	.venv/bin/pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
 # product tests
-test:
+test: $(VENV)
 	$(VENV_PYTHON) -m pytest -q
 
 # the whole sign-off, one configuration after another
-signoff: all
+signoff: all $(VENV)
 	@command -v signoff >/dev/null || { echo "signoff: signoff not found" >&2; exit 1; }
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
 
 # the filter at typical: trims both ranges and prints each code and cutoff
-filter: all
+filter: all $(VENV)
 	$(VENV_PYTHON) -m nepta filter --corner tt
 
 clean:

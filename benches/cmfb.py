@@ -12,7 +12,7 @@ import sys
 import numpy as np
 
 from nepta import measure, raw
-from nepta.bench import AC_SOURCES, ROOT, Run, deck, pin_commands
+from nepta.bench import AC_SOURCES, ROOT, Run, checked, deck, pin_commands
 from nepta.session import Session
 
 NODES = {"x": ("xg1", "xg2", "xg4"), "y": ("xg3",)}
@@ -48,7 +48,7 @@ def loop(session, folder, cells, injection, count):
         lines.append(f"alter @i.xip.{cell}.iprobe[acmag] = {int(injection == 'i')}")
     path = folder / f"cmfb_{count}.raw"
     vectors = " ".join(f"v(xip.{cell}.cmc) v(xip.{cell}.cmr) i(v.xip.{cell}.vprobe)" for cell in cells)
-    session.command("\n".join(lines) + f"\nac dec 20 10k 3g\nset filetype=ascii\nwrite {path.name} {vectors}")
+    checked(session, "\n".join(lines) + f"\nac dec 20 10k 3g\nset filetype=ascii\nwrite {path.name} {vectors}")
     for cell in cells:
         session.command(f"alter @v.xip.{cell}.vprobe[acmag] = 0\nalter @i.xip.{cell}.iprobe[acmag] = 0")
     return raw.read_plot(path)

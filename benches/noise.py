@@ -16,14 +16,21 @@ def main():
     with measured(run, "noise", NOISE_SOURCES) as circuit:
         circuit.set(code_hi=code, range_hi=1)
         # The summary point count of 1 makes ngspice keep each device's own total.
-        log = circuit.session.command("noise v(outp,outn) vdiff dec 20 1k 20meg 1\nsetplot noise2\nprint all")
+        log = circuit.run("noise v(outp,outn) vdiff dec 20 1k 20meg 1\nsetplot noise2\nprint all")
     total = re.search(r"(?m)^inoise_total\s*=\s*(\S+)", log)
     if not total:
         raise SystemExit("noise: ngspice printed no inoise_total")
     print(f"vn_uvrms = {1e6 * float(total[1]):.3f}")
 
     # largest contributors, by device and kind
-    parts = [(float(value), name) for name, value in re.findall(r"(?m)^inoise_total_(\S+_(?:thermal|1overf|id|rd|rs|flicker)\w*)\s*=\s*(\S+)", log)]
+    # ngspice names a device inside the IP inoise_total.m.xip..., and a kind after its last dot (id,
+    # 1overf, rd, rs); the bench's own resistors are inoise_total_<name>_<kind>.
+    parts = []
+    for name, value in re.findall(r"(?m)^inoise_total[._](\S+)\s*=\s*(\S+)", log):
+        inside = name.startswith(("m.", "r.", "c.", "d.", "q."))
+        kind = name.rsplit(".", 1)[-1] if inside else name.rsplit("_", 1)[-1]
+        if kind in ("id", "1overf", "rd", "rs", "rg", "thermal", "flicker"):
+            parts.append((float(value), name))
     for rank, (value, name) in enumerate(sorted(parts, reverse=True)[:CONTRIBUTORS], 1):
         print(f"contributor {rank}: {name} {1e6 * value:.2f} uVrms")
     return 0

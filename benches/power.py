@@ -18,8 +18,8 @@ def main():
     with measured(run, "power") as circuit:
         circuit.set(code_hi=code, range_hi=1)
         path = circuit.raw()
-        circuit.session.command(f"tran 1n {SETTLE + AVERAGE} 0 1n\nset filetype=ascii\nlet supply = -i(vsup)\n"
-                                f"write {path.name} supply")
+        circuit.run(f"tran 1n {SETTLE + AVERAGE} 0 1n\nset filetype=ascii\nlet supply = -i(vsup)\n"
+                    f"write {path.name} supply")
     plot = raw.read_plot(path)
     # ngspice keeps the vector's type, so a current is written as i(supply)
     time, current = plot.scale.real, plot["i(supply)"].real

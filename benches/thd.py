@@ -14,18 +14,17 @@ def main():
     run = Run.from_environment()
     code = trimmed_codes(run, ("lo",))["lo"].code
     print(f"code_lo = {code}")
-    # A fresh session for each swing: a second operating point after a transient failed its
-    # source stepping.
+    # a fresh session for each swing, so that each transient starts from a plain operating point
     for name, swing in (("thd_dbc", 0.1), ("thd200_dbc", 0.2)):
         with measured(run, name) as circuit:
             circuit.set(code_lo=code, range_hi=0)
             # each side carries a quarter of the peak-to-peak differential swing
             amplitude = swing / 4
             path = circuit.raw()
-            circuit.session.command(f"alter @vsp[sin] = [ 0 {amplitude} {TONE} ]\n"
-                                    f"alter @vsn[sin] = [ 0 {-amplitude} {TONE} ]\n"
-                                    f"tran 0.5n {(PERIODS + 2) / TONE} 0 0.5n\n"
-                                    f"set filetype=ascii\nlet d = v(outp) - v(outn)\nwrite {path.name} d")
+            circuit.run(f"alter @vsp[sin] = [ 0 {amplitude} {TONE} ]\n"
+                        f"alter @vsn[sin] = [ 0 {-amplitude} {TONE} ]\n"
+                        f"tran 1n {(PERIODS + 1) / TONE} 0 1n\n"
+                        f"set filetype=ascii\nlet d = v(outp) - v(outn)\nwrite {path.name} d")
         plot = raw.read_plot(path)
         value = measure.thd(plot.scale.real, plot["d"].real, TONE, periods=PERIODS)
         print(f"{name} = {value:.3f}")

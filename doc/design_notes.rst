@@ -79,20 +79,29 @@ taken out, and the CMFB current itself was raised instead (previous note).
 High range cutoff 18% above four times the low range
 ----------------------------------------------------
 
-At the same code, the high range's cutoff is 4.7 to 4.8 times the low range's instead of the 4.2
+At the same code, the high range's cutoff was 4.7 to 4.8 times the low range's instead of the 4.2
 that the plan expected. The mirror's diode node has its pole near 170 MHz in the high range, where
-it carries five gates, and the 7 degrees of excess phase at 20 MHz raise Q and the cutoff. The
-high range therefore trims about four codes lower than the low range (code 3 against 7 at tt). This
-is left open: a series resistor under each integrating capacitor would add the matching phase lead.
+it carries five gates, and the 7 degrees of excess phase at 20 MHz raised Q and the cutoff. The
+high range trimmed about four codes lower than the low range (code 3 against 7 at tt), with two
+thirds of the planned current. A 350 Ohm poly resistor under each integrating capacitor now gives
+the phase back: the ratio is 4.1 to 4.3 over the corners, the peaking fell from 0.26 dB to none,
+and both ranges trim to codes 6 and 7 at tt. The stretch row cutoff_top fell from 35 to 28 MHz with
+it, since the top code had gained from the peaking.
 
 Noise above the limit
 ---------------------
 
-The noise bench (sign-off run ``signoff sim signoff/nepta.toml noise``, schematic, tt) gives
-254, 297 and 359 uVrms at -40, 27 and 125 C against the limit of 250. The largest contributors are
-the channel noise of the eight input devices (65 to 72 uV each), then the mirror diodes (40 uV).
-The high range trims to code 3, which leaves the input pairs at two thirds of their planned current.
-This row stays open; the next steps are lower-gm sinks and mirrors and larger capacitors.
+The noise bench (``signoff sim signoff/nepta.toml noise``, schematic, tt, before the phase lead)
+gave 254, 297 and 359 uVrms at -40, 27 and 125 C against the limit of 250. By device, at 27 C, the
+input pairs give 190 uV, the sixteen sink devices 183 uV, the mirror diodes 106 uV, the mirror units
+54 uV, and the range switches and tails 42 uV each. The sinks run at gm/Id of 13, so their channel
+noise is nearly that of the input pairs.
+
+Attempt 1 ran the sinks at gm/Id of 4 (W = 0.5, L = 1) with a stacked replica for their cascode
+bias. The noise fell to 260 uVrms at 27 C, but the smaller diode gm moved the cmc pole down and the
+common-mode loop at X, high range, code 15 fell to 37 degrees. It was not kept. The row stays open;
+the remaining levers are the sinks' gm against the CMFB's loop gain, the mirror's gm, and larger
+capacitors, which need more current than the top code now leaves.
 
 Trim decoder glitch on a live range switch
 ------------------------------------------

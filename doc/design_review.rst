@@ -69,7 +69,8 @@ fault that is not built yet is listed in ``signoff/pending``.
      - With the CMFB diode switched 1:4 with the sinks, the sink current cannot follow the 4:1
        range change, and the high range's outputs rise towards the supply.
      - high
-     - The cmc diode stays fixed and only the sinks switch. The high range's loop at X then has
+     - Shown from the current balance, not simulated, since the first cut was built with the fix.
+       The cmc diode stays fixed and only the sinks switch. The high range's loop at X then has
        four times the gain and four times the gate load on cmc, so the sinks were made small and
        the CMFB current doubled (design notes).
      - row cmfb_pm at X, high range, code 15

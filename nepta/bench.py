@@ -7,11 +7,15 @@ from pathlib import Path
 
 import numpy as np
 
-from nepta import raw, trim
+from nepta import ngspice, raw, trim
 from nepta.session import Session
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGETS = {"lo": 5e6, "hi": 20e6}
+VCM = 0.9
+# Nodes whose level tells a working filter from a latched one: both sides of X and Y.
+STATE_NODES = ("outp", "outn", "xip.xp", "xip.xn")
+STATE_BAND = 0.1
 TRIM_TEMP, TRIM_VDD = 27, 1.8
 
 
@@ -57,6 +61,22 @@ def deck(header, netlist, lines, title):
                       *lines, ".end", ""])
 
 
+def checked(session, text):
+    """Run an analysis. Where its operating point needed ngspice's transient fallback, check that
+    both integrator nodes sit at vcm, since a latched filter would hold them near a rail."""
+    output = session.command(text, allow_fallback=True)
+    if "Transient op started" in output:
+        levels = ngspice.values(session.command("op\nprint " + " ".join(f"v({node})" for node in STATE_NODES),
+                                                allow_fallback=True))
+        found = {node: levels.get(f"v({node})") for node in STATE_NODES}
+        wrong = {node: level for node, level in found.items() if level is None or abs(level - VCM) > STATE_BAND}
+        if wrong:
+            raise BenchError(f"the operating point from ngspice's transient fallback has {wrong}, "
+                             f"not {VCM} V within {STATE_BAND} V; see {session.log}")
+        print(f"note: an operating point needed ngspice's transient fallback; X and Y sat at vcm ({session.log})")
+    return output
+
+
 def pin_levels(vdd, code_lo, code_hi, range_hi):
     """Levels of the fixture's static pin sources (trim_lo, trim_hi, range) for these settings."""
     levels = {}
@@ -100,14 +120,16 @@ class Filter:
         self.count += 1
         return self.folder / f"{self.name}_{self.count}.raw"
 
+    def run(self, text):
+        return checked(self.session, text)
+
     def set(self, code_lo=8, code_hi=8, range_hi=0):
         self.session.command(pin_commands(self.vdd, code_lo, code_hi, range_hi))
 
     def response(self, start, stop, points, spacing="lin"):
         """Differential response at the IP's outputs, as (frequency, complex gain)."""
         path = self.raw()
-        self.session.command(f"ac {spacing} {points} {start} {stop}\nset filetype=ascii\n"
-                             f"let h = v(outp) - v(outn)\nwrite {path.name} h")
+        self.run(f"ac {spacing} {points} {start} {stop}\nset filetype=ascii\nlet h = v(outp) - v(outn)\nwrite {path.name} h")
         plot = raw.read_plot(path)
         return plot.scale.real, np.asarray(plot["h"])
 

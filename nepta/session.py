@@ -30,8 +30,12 @@ class Session:
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.command("set num_threads=1")
 
-    def command(self, text):
-        """Send one or more lines and return what ngspice printed for them."""
+    def command(self, text, allow_fallback=False):
+        """Send one or more lines and return what ngspice printed for them.
+
+        An operating point that only ngspice's transient fallback found raises, unless the
+        caller allows it and checks the state itself.
+        """
         marker = f"nepta_done_{next(self.markers)}"
         try:
             self.process.stdin.write(f"{text}\necho {marker}\n")
@@ -56,7 +60,7 @@ class Session:
         check_log(output, self.log)
         # ngspice falls back to a transient operating point without an error, and that can
         # leave a loop or latch unsettled.
-        if "Transient op started" in output:
+        if "Transient op started" in output and not allow_fallback:
             raise SimulationError(f"the operating point of '{text.splitlines()[0]}' needed ngspice's transient fallback, see {self.log}")
         return output
 

@@ -45,13 +45,13 @@ RESULTS_TABLE
 Two commands do everything on a fresh machine of this kind:
 
 ```
-bash .ci/run        # builds, tests, trims the filter at typical and runs the sign-off
-make test           # the product tests (after .ci/run has made .venv)
+make filter         # builds everything, trims both ranges at typical, prints each code and cutoff
+make test           # the product tests
 ```
 
-`make filter` builds the netlists and the decoder, trims both ranges at the typical corner and
-prints each range's code and cutoff. `python -m nepta filter --corner ss --range hi` does the same
-at another corner of the sign-off table, for one range.
+Both install the pinned Python packages into `.venv` first. `.venv/bin/python -m nepta filter
+--corner ss --range hi` trims at another corner of the sign-off table, for one range, and `make
+signoff` runs the whole sign-off, as CI does in `.ci/run`.
 
 The project needs these tools, which the machine's image carries: ngspice, xschem, Yosys, Icarus
 Verilog, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Python
