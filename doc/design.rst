@@ -63,13 +63,15 @@ by a fixed cascoded diode that takes the CMFB's current, so the sinks follow the
 mirror.
 
 The diodes are cascoded like the mirror units (a wide-swing diode), so that a diode and a unit see
-the same drain voltage and copy to within 1.5% at tt. Each unit has its own cascode, which keeps
+the same drain voltage. The cascodes are long (L = 0.7 um), which holds the copy within 2% at ff and
+125 C, where the hot lvt devices have the least output resistance. Each unit has its own cascode, which keeps
 the current density of the active units the same in both ranges. Every current ratio is a count of
 identical single-finger devices, because the kit's multi-finger models do not scale by nf.
 
 The CMFB is a differential-difference pair: outp against vcm and outn against vcm, each pair with a
 20 uA tail from the OTA's bias diode. The sense currents sum in a PMOS diode whose copy flows into the
-cmc diode. Node X carries the CMFBs of G1, G2 and G4, and its loop has three times the gain of one
+cmc diode. The vcm sides drain into a dummy diode of the same size, so that both devices of a pair
+see the same drain voltage and the pair adds no offset of its own. Node X carries the CMFBs of G1, G2 and G4, and its loop has three times the gain of one
 cell's, so the loop is judged per node.
 
 G1 and G4 share their mirror diodes (dp, dn). One mirror then carries the current of both input

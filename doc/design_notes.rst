@@ -76,6 +76,33 @@ integrator nodes at 0 V. The sinks then stay half on while the sense pairs are o
 the input pairs of G2 and G3 are off too, so nothing pulls the outputs up. The fixed current was
 taken out, and the CMFB current itself was raised instead (previous note).
 
+Output common mode 25 mV high at ff and 125 C
+---------------------------------------------
+
+In the first full sign-off run, the function bench at ff, 125 C and 1.98 V found the output common
+mode 25 mV above vcm in the low range, so start-up never met its 20 mV band. One gm_cell alone gave
+22 mV in the low range and 14 mV in the high range there, and 7 mV in both at tt. Two errors added
+up. The sense pairs' vcm sides had their drains at vdd while the outp and outn sides sat under the
+summing diode, and the 0.7 V difference in drain voltage made an offset of its own. The output
+mirror copied 4.5% high at ff and 125 C, because the short lvt cascodes (L = 0.35) could not hold the
+units' drains at the diode's drain voltage, and the sense pairs, at gm/Id of 5.5 there, need 17 mV
+to steer that much current. The vcm sides now drain into a dummy diode like the summing diode, and
+the cascodes are W = 12, L = 0.7. One cell's offset is now 6 mV (low range) and 0.1 mV (high range)
+at ff and 125 C, 0.2 mV at tt and 2.7 mV at ss and -40 C, and the function bench at ff starts up
+in 0.37 us. The headroom margin at ss fell from 37 to 32 mV.
+
+DC gain spread from the bias mirrors
+------------------------------------
+
+The second full sign-off run gave a DC gain of 0.51 dB in the high range at tt, -40 C, sample 1,
+over the 0.5 dB limit, with a spread of 0.2 dB (one sigma) over the samples. The DC gain is the
+ratio of G1's and G4's transconductance, so it follows the ratio of their tail currents. Each OTA
+copies its ib into the tail with a 4:16 mirror of W = 2.5, L = 1 units, and ten mismatch samples
+of one cell spread the tail current by 3% (one sigma). The bias units are now W = 5, L = 2, at the
+same W/L, in the OTA and in the CMFB tails. The tail spread fell to 1.5%, the DC gain's to 0.1 dB,
+and the worst sample to 0.29 dB (``signoff sim signoff/nepta.toml dcgain --corner tt``). The
+headroom margin at ss fell from 32 to 28 mV.
+
 High range cutoff 18% above four times the low range
 ----------------------------------------------------
 
@@ -115,6 +142,17 @@ Slow operating points in the trim search
 ----------------------------------------
 
 Each operating point of the whole IP took about 5 s, because ngspice's direct Newton step failed
-and gmin stepping followed. The command benches set ``gminsteps=0``, which goes straight to source
-stepping and converges in about 1 s. They also set the trim pins by altering their sources, since
-each ``reset`` reloaded the circuit in 15 s.
+and gmin stepping followed. The benches set the trim pins by altering their sources, since each
+``reset`` reloaded the circuit in 15 s. They first also set ``gminsteps=0``, which went straight to
+source stepping and converged in about 1 s; that setting was dropped again, and the benches use
+ngspice's default stepping.
+
+Operating points from ngspice's transient fallback
+--------------------------------------------------
+
+In the first full sign-off run, several dcgain runs at -40 C stopped, because the session refused
+every operating point that ngspice had found only by its transient fallback (a fallback can leave a
+latched circuit, as in the note on the fixed cmc current). The refusal was right in kind but too
+broad. Where the fallback is taken, the benches now run ``op`` again and read both sides of X and
+Y: within 0.1 V of vcm the bench goes on and prints a note; otherwise it stops with the levels
+found.

@@ -41,6 +41,20 @@ cw_outp outp vss 25f
 cw_outn outn vss 25f
 cw_d14p d14p vss 10f
 cw_d14n d14n vss 10f
+cw_c1p c1p vss 5f
+cw_c1n c1n vss 5f
+cw_c2p c2p vss 5f
+cw_c2n c2n vss 5f
+cw_d2p d2p vss 5f
+cw_d2n d2n vss 5f
+cw_d3p d3p vss 5f
+cw_d3n d3n vss 5f
+cw_ib1 ib1 vss 15f
+cw_ib2 ib2 vss 15f
+cw_ib3 ib3 vss 15f
+cw_ib4 ib4 vss 15f
+cw_inp inp vss 20f
+cw_inn inn vss 20f
 cw_rng rng vss 80f
 cw_rng_b rng_b vss 80f
 cw_vcm vcm vss 60f

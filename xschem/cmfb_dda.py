@@ -13,21 +13,25 @@ for net, direction in (("outp", "in"), ("outn", "in"), ("vcm", "in"), ("cmc", "o
 # tails, 8 bias units (20 uA) each: the cmc diode's gm sets the loop's second pole
 for pair in "ab":
     for k in range(8):
-        sheet.fet(f"MT{pair}{k}", "nfet_01v8", f"s{pair}", "vbn", "vss", "vss", 2.5, 1, 1,
+        sheet.fet(f"MT{pair}{k}", "nfet_01v8", f"s{pair}", "vbn", "vss", "vss", 5, 2, 1,
                   "same unit as the OTA's tail" if k == 0 and pair == "a" else "")
 
-# sense pairs: outp and outn each against vcm; the vcm sides go to vdd
+# sense pairs: outp and outn each against vcm
 note = "10 uA, gm/Id about 9: the loop gain rests on it; lvt for the 0.2 V tail"
 sheet.fet("MA1", "nfet_01v8_lvt", "cmp", "outp", "sa", "vss", 3, 2.25, 1, note)
-sheet.fet("MA2", "nfet_01v8_lvt", "vdd", "vcm", "sa", "vss", 3, 2.25, 1)
+sheet.fet("MA2", "nfet_01v8_lvt", "cmq", "vcm", "sa", "vss", 3, 2.25, 1)
 sheet.fet("MB1", "nfet_01v8_lvt", "cmp", "outn", "sb", "vss", 3, 2.25, 1)
-sheet.fet("MB2", "nfet_01v8_lvt", "vdd", "vcm", "sb", "vss", 3, 2.25, 1)
+sheet.fet("MB2", "nfet_01v8_lvt", "cmq", "vcm", "sb", "vss", 3, 2.25, 1)
 
 # summing diode and its copy into the cmc diode of the OTA
 sheet.fet("MPD", "pfet_01v8_lvt", "cmp", "cmp", "vdd", "vdd", 4, 1, 1, "L 1: cmp and cmc differ by 0.35 V")
 sheet.fet("MPM", "pfet_01v8_lvt", "cmc", "cmp", "vdd", "vdd", 4, 1, 1)
 
-for net, farads in (("outp", "3f"), ("outn", "3f"), ("vcm", "3f"), ("cmc", "4f"), ("vbn", "3f"), ("sa", "1f"), ("sb", "1f"), ("cmp", "2f")):
+# dummy diode: the vcm sides see the drain voltage of the outp and outn sides.
+# With their drains at vdd the pairs were 7 mV off at tt.
+sheet.fet("MPQ", "pfet_01v8_lvt", "cmq", "cmq", "vdd", "vdd", 4, 1, 1)
+
+for net, farads in (("outp", "3f"), ("outn", "3f"), ("vcm", "3f"), ("cmc", "4f"), ("vbn", "3f"), ("sa", "1f"), ("sb", "1f"), ("cmp", "2f"), ("cmq", "2f")):
     sheet.wire_load(net, farads)
 
 Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_suffix(".sch")).write_text(sheet.text())

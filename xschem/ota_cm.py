@@ -12,8 +12,9 @@ for net, direction in (("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "
     sheet.port(net, direction)
 
 # Bias unit: 2.5 uA each at ib = 10 uA. Ratios are counts of this one device, because the kit's
-# multi-finger models do not scale by nf.
-UNIT = dict(model="nfet_01v8", w=2.5, l=1)
+# multi-finger models do not scale by nf. 10 um2 a unit: at W 2.5, L 1 the tail's mismatch alone
+# moved the DC gain by 0.26 dB (one sigma).
+UNIT = dict(model="nfet_01v8", w=5, l=2)
 
 # ib input diode
 for k in range(4):
@@ -31,7 +32,7 @@ sheet.fet("M2", "nfet_01v8_lvt", "dn", "inn", "tail", "vss", 9, 2.25, 2)
 # mirror diodes, wide-swing: the cascode matches the diode's drain to the units'
 for side in "pn":
     sheet.fet(f"MD{side}", "pfet_01v8_lvt", f"a{side}", f"d{side}", "vdd", "vdd", 5, 0.5, 1, "diode = one unit, lvt for headroom")
-    sheet.fet(f"MDC{side}", "pfet_01v8_lvt", f"d{side}", "vcp", f"a{side}", "vdd", 6, 0.35, 1, "as the unit cascodes")
+    sheet.fet(f"MDC{side}", "pfet_01v8_lvt", f"d{side}", "vcp", f"a{side}", "vdd", 12, 0.7, 1, "as the unit cascodes")
 
 # output mirrors: dp to outn, dn to outp; units 2-4 switched off in the low range
 for side, diode, out in (("n", "dp", "outn"), ("p", "dn", "outp")):
@@ -39,8 +40,8 @@ for side, diode, out in (("n", "dp", "outn"), ("p", "dn", "outp")):
         gate = diode if k == 1 else f"g{side}{k}"
         sheet.fet(f"MU{side}{k}", "pfet_01v8_lvt", f"c{side}{k}", gate, "vdd", "vdd", 5, 0.5, 1,
                   "unit = diode; short and narrow for the mirror pole, wide enough for 0.2 V across it" if k == 1 else "")
-        sheet.fet(f"MK{side}{k}", "pfet_01v8_lvt", out, "vcp" if k == 1 else "vcq", f"c{side}{k}", "vdd", 6, 0.35, 1,
-                  "own cascode, so density does not move with range" if k == 1 else "")
+        sheet.fet(f"MK{side}{k}", "pfet_01v8_lvt", out, "vcp" if k == 1 else "vcq", f"c{side}{k}", "vdd", 12, 0.7, 1,
+                  "own cascode, so density does not move with range; L 0.7 for a 2% copy at ff 125 C" if k == 1 else "")
         if k > 1:
             sheet.fet(f"MS{side}{k}", "pfet_01v8_lvt", f"g{side}{k}", "rng_b", diode, "vdd", 0.84, 0.35, 1,
                       "lvt: dp sits at 0.75 V at ss -40 C" if k == 2 else "")

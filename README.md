@@ -55,7 +55,7 @@ signoff` runs the whole sign-off, as CI does in `.ci/run`.
 
 The project needs these tools, which the machine's image carries: ngspice, xschem, Yosys, Icarus
 Verilog, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Python
-packages are pinned in `requirements.txt` and installed by `.ci/run` into `.venv`.
+packages are pinned in `requirements.txt`, and make installs them into `.venv`.
 
 ## Sign-off
 
