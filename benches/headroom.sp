@@ -15,6 +15,11 @@ alterparam code_hi=0
 alterparam range_hi=0
 reset
 op
+* A latched filter, which ngspice's transient fallback can return, has no margins to read.
+if abs(v(outp) - 0.9) > 0.1 | abs(v(outn) - 0.9) > 0.1 | abs(v(xip.xp) - 0.9) > 0.1 | abs(v(xip.xn) - 0.9) > 0.1
+  echo "X or Y is more than 0.1 V from vcm: latched operating point"
+  let worst = -1
+end
 let m = abs(@m.xip.xg1.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xip.xg1.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let worst = min(worst, m)
 let m = abs(@m.xip.xg1.xota.xmt0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xip.xg1.xota.xmt0.msky130_fd_pr__nfet_01v8[vdsat])
@@ -47,6 +52,11 @@ alterparam code_hi=0
 alterparam range_hi=1
 reset
 op
+* A latched filter, which ngspice's transient fallback can return, has no margins to read.
+if abs(v(outp) - 0.9) > 0.1 | abs(v(outn) - 0.9) > 0.1 | abs(v(xip.xp) - 0.9) > 0.1 | abs(v(xip.xn) - 0.9) > 0.1
+  echo "X or Y is more than 0.1 V from vcm: latched operating point"
+  let worst = -1
+end
 let m = abs(@m.xip.xg1.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xip.xg1.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let worst = min(worst, m)
 let m = abs(@m.xip.xg1.xota.xmt0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xip.xg1.xota.xmt0.msky130_fd_pr__nfet_01v8[vdsat])
@@ -79,6 +89,11 @@ alterparam code_hi=15
 alterparam range_hi=0
 reset
 op
+* A latched filter, which ngspice's transient fallback can return, has no margins to read.
+if abs(v(outp) - 0.9) > 0.1 | abs(v(outn) - 0.9) > 0.1 | abs(v(xip.xp) - 0.9) > 0.1 | abs(v(xip.xn) - 0.9) > 0.1
+  echo "X or Y is more than 0.1 V from vcm: latched operating point"
+  let worst = -1
+end
 let m = abs(@m.xip.xg1.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xip.xg1.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let worst = min(worst, m)
 let m = abs(@m.xip.xg1.xota.xmt0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xip.xg1.xota.xmt0.msky130_fd_pr__nfet_01v8[vdsat])
@@ -111,6 +126,11 @@ alterparam code_hi=15
 alterparam range_hi=1
 reset
 op
+* A latched filter, which ngspice's transient fallback can return, has no margins to read.
+if abs(v(outp) - 0.9) > 0.1 | abs(v(outn) - 0.9) > 0.1 | abs(v(xip.xp) - 0.9) > 0.1 | abs(v(xip.xn) - 0.9) > 0.1
+  echo "X or Y is more than 0.1 V from vcm: latched operating point"
+  let worst = -1
+end
 let m = abs(@m.xip.xg1.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xip.xg1.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let worst = min(worst, m)
 let m = abs(@m.xip.xg1.xota.xmt0.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xip.xg1.xota.xmt0.msky130_fd_pr__nfet_01v8[vdsat])

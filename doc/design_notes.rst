@@ -124,6 +124,9 @@ input pairs give 190 uV, the sixteen sink devices 183 uV, the mirror diodes 106 
 54 uV, and the range switches and tails 42 uV each. The sinks run at gm/Id of 13, so their channel
 noise is nearly that of the input pairs.
 
+The sign-off run on the schematic after the fixes above gives 244, 288 and 367 uVrms at tt -40 C,
+tt 27 C and ss 125 C. The input pairs give about a third of the noise power there.
+
 Attempt 1 ran the sinks at gm/Id of 4 (W = 0.5, L = 1) with a stacked replica for their cascode
 bias. The noise fell to 260 uVrms at 27 C, but the smaller diode gm moved the cmc pole down and the
 common-mode loop at X, high range, code 15 fell to 37 degrees. It was not kept. The row stays open;
@@ -155,4 +158,5 @@ every operating point that ngspice had found only by its transient fallback (a f
 latched circuit, as in the note on the fixed cmc current). The refusal was right in kind but too
 broad. Where the fallback is taken, the benches now run ``op`` again and read both sides of X and
 Y: within 0.1 V of vcm the bench goes on and prints a note; otherwise it stops with the levels
-found.
+found. The headroom deck makes the same check after each operating point and reports a margin of
+-1 V for a latched one.

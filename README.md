@@ -35,10 +35,45 @@ pairs. The design itself is described in [doc/design.rst](doc/design.rst).
 
 ## Results
 
-The table holds the figures of the sign-off run that CI makes (`signoff run signoff/nepta.toml`),
-all from the schematic, with the worst value over the row's corners, conditions and samples.
+These figures come from `signoff run signoff/nepta.toml` on commit 1b19f16, the run that CI makes,
+copied from its table. Every figure is from the schematic (transistors with junction areas and
+estimated wire loads; nothing is drawn yet). Each is the worst value over the row's corners,
+temperatures, supplies and mismatch samples, and "where" names the run that gave it. The cutoff
+rows are after the production trim at 27 C and 1.8 V, and the temperature rows hold that code. Stretch rows gate nothing, and every row that is missed
+or not measured yet stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| row | limit | worst | unit | where | status |
+|---|---|---|---|---|---|
+| cutoff_lo | at least -5, at most 5 | -3.4393 | % | tt temp=27 vdd=1.62 sample 2 | met on the schematic |
+| cutoff_hi | at least -5, at most 5 | -2.485 | % | tt temp=27 vdd=1.62 sample 4 | met on the schematic |
+| cutoff_temp_lo | at least -30, at most 30 | -11.058 | % | ss temp=125 | met on the schematic |
+| cutoff_temp_hi | at least -30, at most 30 | -9.9227 | % | ss temp=125 | met on the schematic |
+| dc_gain_lo | at least -0.5, at most 0.5 | 0.28526 | dB | tt temp=-40 sample 1 | met on the schematic |
+| dc_gain_hi | at least -0.5, at most 0.5 | 0.28869 | dB | tt temp=-40 sample 1 | met on the schematic |
+| thd | at most -40 | -48.344 | dBc | tt sample 2 | met on the schematic |
+| thd_200 | at most -40 | -37.161 | dBc | ss | missed on the schematic (stretch) |
+| noise | at most 250 | 366.85 | uVrms | ss temp=125 | missed on the schematic |
+| cmfb_pm | at least 50 | 72.518 | deg | ss temp=-40 | met on the schematic |
+| power | at most 3 | 1.594 | mW | tt | met on the schematic |
+| cutoff_top | at least 30 | 29.118 | MHz | tt | missed on the schematic (stretch) |
+| function_tt | at least 30 | 37.529 | dB | tt | met on the schematic |
+| function | at least 30 | 37.529 | dB | tt | met on the schematic |
+| startup | at most 10 | 1.615 | us | ss | met on the schematic |
+| model_lo | at least -3, at most 3 | - | % | - | not measured |
+| model_hi | at least -3, at most 3 | - | % | - | not measured |
+| logic_bench | at most 0 | 0 |  | tt | met |
+| logic_reset | at most 0 | 0 |  | tt | met |
+| flow_violations | at most 0 | - |  | - | not measured |
+| flow_slack_slow | at least 0 | - | ns | - | not measured |
+| flow_slack_fast | at least 0 | - | ns | - | not measured |
+| dac_step | at most 10 | 9.6954 | % | ss | met on the schematic |
+| dac_step_samples | at most 10 | 9.8576 | % | tt sample 2 | met on the schematic |
+| dac_ratio_lo | at least 0.475, at most 0.525 | 0.49046 |  | tt sample 2 | met on the schematic |
+| dac_ratio_hi | at least 1.9, at most 2.1 | 1.9758 |  | tt sample 2 | met on the schematic |
+| dac_match | at most 3 | 1.5254 | % | tt sample 6 | met on the schematic |
+| thd_ff_cold | at most -40 | -45.696 | dBc | ff temp=-40 | met on the schematic |
+| headroom | at least 0 | 28.473 | mV | ss | met on the schematic |
+| mirror_ratio | at least 3.9, at most 4.1 | 3.9664 |  | ff | met on the schematic |
 
 ## Use
 
