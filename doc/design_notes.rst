@@ -9,7 +9,8 @@ Multi-finger NMOS out of its bin
 
 An ``nfet_01v8`` with W = 4, L = 1 and nf = 2 stopped ngspice with "Dsub is negative". The kit's
 models bin on the finger width, and a 2 um finger at L = 1 lands on a broken bin. A 1.5 um, 2.5 um
-or 3 um finger, or one 2 um finger alone, simulates. We keep every bias device at a 2.5 um finger.
+or 3 um finger, or one 2 um finger alone, simulates. Every bias device is one finger of a width
+that simulates (2.5 um at first, 5 um at L = 2 now).
 
 Current ratios that do not follow nf
 ------------------------------------

@@ -27,7 +27,7 @@ fault that is not built yet is listed in ``signoff/pending``.
      - high
      - lvt diodes and mirrors, a wide-swing diode and cascode biases from replicas of ib.
      - bench headroom: worst saturation margin of the signal path at codes 0 and 15, both ranges,
-       35 mV of input; 37 mV at ss, -40 C, 1.62 V
+       35 mV of input; 28 mV at ss, -40 C, 1.62 V in the sign-off run on the schematic
    * - DR-3
      - Node X carries three CMFB loops. Breaking one measures a meaningless margin.
      - high
