@@ -2,8 +2,8 @@
 """cmfb bench: common-mode loop gain at X (three CMFBs) and at Y (with and without the load).
 
 Every CMFB of a node is broken at its cmc wire at once, and the loop gain follows from a voltage
-and a current injection there. The probed biquad is made from nepta_lpf.spice by renaming its
-cells, so it cannot drift from the real one.
+and a current injection there. The probed biquad is made from nepta_lpf.spice by renaming it,
+so it cannot drift from the real one.
 """
 
 import re
@@ -15,42 +15,40 @@ from nepta import measure, raw
 from nepta.bench import AC_SOURCES, ROOT, Run, checked, deck, pin_commands
 from nepta.session import Session
 
-NODES = {"x": ("xg1", "xg2", "xg4"), "y": ("xg3",)}
+NODES = {"x": ("1", "2", "4"), "y": ("3",)}
 CODES = (0, 15)
-
-PROBE_CELL = """.subckt gm_cell_probe inp inn outp outn dp dn vcm ib rng rng_b vdd vss
-xota inp inn outp outn dp dn cmc ib rng rng_b vdd vss ota_cm
-xcmfb outp outn vcm cmr ib vdd vss cmfb_dda
-vprobe cmc cmr dc 0 ac 0
-iprobe 0 cmc dc 0 ac 0
-cw_cmc cmc vss 4f
-.ends gm_cell_probe
-"""
 
 
 def probed_biquad():
+    """nepta_lpf renamed, with each cell's CMFB output parted from its cmc by a probe pair.
+
+    The cells stay whatever the run's netlist holds (schematic or extracted), so the loop is
+    broken outside them, on the biquad's own nets cmK and cmfbK.
+    """
     text = (ROOT / "spice" / "nepta_lpf.spice").read_text()
     text, renamed = re.subn(r"(?m)^\.subckt nepta_lpf\b", ".subckt nepta_lpf_probe", text)
-    text, cells = re.subn(r"(?m)^(xg\d .*) gm_cell$", r"\1 gm_cell_probe", text)
     text = re.sub(r"(?m)^\.ends nepta_lpf\b", ".ends nepta_lpf_probe", text)
-    if renamed != 1 or cells != 4:
-        raise SystemExit(f"cmfb: nepta_lpf.spice has {renamed} subcircuit lines and {cells} gm_cells where 1 and 4 were expected")
-    gm_cell = (ROOT / "spice" / "gm_cell.spice").read_text()
-    if "xota inp inn outp outn dp dn cmc ib rng rng_b vdd vss ota_cm" not in gm_cell:
-        raise SystemExit("cmfb: gm_cell.spice no longer wires ota_cm as the probe copy does")
-    return PROBE_CELL + text
+    probes = []
+    for cell in ("1", "2", "3", "4"):
+        text, count = re.subn(rf"(?m)^(xg{cell} .* vcm) cm{cell} cm{cell} (.* gm_cell)$", rf"\1 cm{cell} cmfb{cell} \2", text)
+        if count != 1:
+            raise SystemExit(f"cmfb: nepta_lpf.spice has no single xg{cell} with cm{cell} on both cmc and cmfb")
+        probes += [f"vprobe{cell} cm{cell} cmfb{cell} dc 0 ac 0", f"iprobe{cell} 0 cm{cell} dc 0 ac 0"]
+    if renamed != 1:
+        raise SystemExit(f"cmfb: nepta_lpf.spice has {renamed} subcircuit lines where 1 was expected")
+    return text.replace(".ends nepta_lpf_probe", "\n".join(["* loop breaks", *probes, ".ends nepta_lpf_probe"]))
 
 
 def loop(session, folder, cells, injection, count):
     lines = []
     for cell in cells:
-        lines.append(f"alter @v.xip.{cell}.vprobe[acmag] = {int(injection == 'v')}")
-        lines.append(f"alter @i.xip.{cell}.iprobe[acmag] = {int(injection == 'i')}")
+        lines.append(f"alter @v.xip.vprobe{cell}[acmag] = {int(injection == 'v')}")
+        lines.append(f"alter @i.xip.iprobe{cell}[acmag] = {int(injection == 'i')}")
     path = folder / f"cmfb_{count}.raw"
-    vectors = " ".join(f"v(xip.{cell}.cmc) v(xip.{cell}.cmr) i(v.xip.{cell}.vprobe)" for cell in cells)
+    vectors = " ".join(f"v(xip.cm{cell}) v(xip.cmfb{cell}) i(v.xip.vprobe{cell})" for cell in cells)
     checked(session, "\n".join(lines) + f"\nac dec 20 10k 3g\nset filetype=ascii\nwrite {path.name} {vectors}")
     for cell in cells:
-        session.command(f"alter @v.xip.{cell}.vprobe[acmag] = 0\nalter @i.xip.{cell}.iprobe[acmag] = 0")
+        session.command(f"alter @v.xip.vprobe{cell}[acmag] = 0\nalter @i.xip.iprobe{cell}[acmag] = 0")
     return raw.read_plot(path)
 
 
@@ -78,9 +76,9 @@ def main():
                         plots[injection] = loop(session, run.folder, NODES[node], injection, count)
                     freq = plots["v"].scale.real
                     cells = NODES[node]
-                    forward = sum(plots["v"][f"v(xip.{cell}.cmc)"] for cell in cells)
-                    back = sum(plots["v"][f"v(xip.{cell}.cmr)"] for cell in cells)
-                    through = sum(plots["i"][f"i(v.xip.{cell}.vprobe)"] for cell in cells)
+                    forward = sum(plots["v"][f"v(xip.cm{cell})"] for cell in cells)
+                    back = sum(plots["v"][f"v(xip.cmfb{cell})"] for cell in cells)
+                    through = sum(plots["i"][f"i(v.xip.vprobe{cell})"] for cell in cells)
                     voltage_ratio = -back / forward
                     current_ratio = through / (len(cells) - through)
                     margin, crossing = measure.phase_margin(freq, measure.loop_gain(voltage_ratio, current_ratio))

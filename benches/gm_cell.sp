@@ -19,7 +19,7 @@ vinn inn vcm dc 0 ac -0.5
 .param range_hi=0
 vrng rng 0 {vdd*range_hi}
 vrngb rng_b 0 {vdd*(1-range_hi)}
-xg inp inn outp outn dp dn vcm ib1 rng rng_b vdd 0 gm_cell
+xg inp inn outp outn dp dn vcm cm cm ib1 rng rng_b vdd 0 gm_cell
 
 * outputs held at vcm, so the cell's output current is measured
 vop outp vcm 0

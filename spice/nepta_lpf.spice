@@ -14,10 +14,11 @@ xdac iref therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7 therm_
 * Each OTA inverts (dp mirrors to outn). G4's inputs are crossed so that the
 * X-Y loop is negative, and the output is in phase with the input at DC.
 * G1 and G4 share their mirror diodes, so the DC gain is the ratio of their pairs.
-xg1 inp inn xp xn d14p d14n vcm ib1 rng rng_b vdd vss gm_cell
-xg2 xp xn xp xn d2p d2n vcm ib2 rng rng_b vdd vss gm_cell
-xg3 xp xn outp outn d3p d3n vcm ib3 rng rng_b vdd vss gm_cell
-xg4 outn outp xp xn d14p d14n vcm ib4 rng rng_b vdd vss gm_cell
+* Each cell's CMFB output (cmfb) is joined to its own cmc here.
+xg1 inp inn xp xn d14p d14n vcm cm1 cm1 ib1 rng rng_b vdd vss gm_cell
+xg2 xp xn xp xn d2p d2n vcm cm2 cm2 ib2 rng rng_b vdd vss gm_cell
+xg3 xp xn outp outn d3p d3n vcm cm3 cm3 ib3 rng rng_b vdd vss gm_cell
+xg4 outn outp xp xn d14p d14n vcm cm4 cm4 ib4 rng rng_b vdd vss gm_cell
 
 * integrating capacitors, top plate on the signal
 * C1 = 3.9 pF a side. C2 = 3.9 pF plus the 4 pF sampler, so C2 = 2 C1 and Q = 0.71.
