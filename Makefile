@@ -11,6 +11,7 @@ all: netlists trim_dec
 
 include mk/trim_dec.mk
 include mk/bias_dac.mk
+include mk/layout.mk
 
 # xschem leaves
 # The schematics are typed out by their scripts; xschem then netlists every one.
