@@ -36,3 +36,6 @@ $(LAYOUT_OUT)/gm_cell.schematic.spice: $(GM_CELL_SOURCES) $(GM_CELL_SHEETS)
 layout_png: $(LAYOUT_OUT)/gm_cell.gds layout/gm_cell_png.py
 	@command -v klayout >/dev/null || { echo "layout_png: klayout not found" >&2; exit 1; }
 	klayout -zz -r layout/gm_cell_png.py -rd gds=$< -rd png=doc/gm_cell_layout.png
+
+# CI builds everything through all, and signs gm_cell off on this layout
+all: layout
