@@ -151,11 +151,13 @@ set rows {
     }
 }
 
-# bands of horizontal tracks between the rows, bottom to top; nets in braces share a track
+# bands of horizontal tracks between the rows, bottom to top; nets in braces share a track.
+# Where two rows face one band, the lower row's nets take the lower tracks. A quiet track lies
+# between the two sides of each differential pair of nets.
 set bands {
     below {vss ib tail vcp vrp sa sb}
-    gates {ib {cmc vdd} {inp outp dp} {inn outn dn} {vcm gn2} vss {hn2 gn3} {hn3 gn4} {hn4 gp2} {hp2 gp3} {hp3 gp4} {hp4 rng cmp} {rng_b cmq} {vcp vrp}}
-    middle {{tail sa sb} cmp cmq {en1 en2 en3 en4 ep1 ep2 ep3 ep4 nb cn1 cn2 cn3 cn4 cp1 cp2 cp3 cp4 an ap} vss vdd dp dn {hn2 hn3 hn4 hp2 hp3 hp4} gn2 gn3 gn4 gp2 gp3 gp4 cmc vcq vcp vcn {vrp cmfb} outn outp}
+    gates {ib {cmc vdd} {inp outp dp} {vcm gn2} {inn outn dn} vss {hn2 gn3} {hn3 gn4} {hn4 gp2} {hp2 gp3} {hp3 gp4} {hp4 rng cmp} {rng_b cmq} {vcp vrp}}
+    middle {{tail sa sb} cmp cmq {en1 en2 en3 en4 ep1 ep2 ep3 ep4 nb cn1 cn2 cn3 cn4 cp1 cp2 cp3 cp4 an ap} vss vdd dp {hn2 hn3 hn4 hp2 hp3 hp4} dn gn2 gn3 gn4 gp2 gp3 gp4 cmc vcq vcp vcn outn {vrp cmfb} outp}
     above {{vss vdd} vcn rng rng_b vcp vcq}
 }
 
@@ -175,8 +177,8 @@ set risers {
     hp2   {[left MTp2]}       {gates middle}
     hp3   {[left MTp3]}       {gates middle}
     hp4   {[left MTp4]}       {gates middle}
-    dp    {[gate MDp]}        {gates middle}
-    dn    {[gate MDn]}        {gates middle}
+    dp    {[gate MUn1]}       {gates middle}
+    dn    {[gate MUp1]}       {gates middle}
     gn2   {[gate MUn2]}       {gates middle}
     gn3   {[gate MUn3]}       {gates middle}
     gn4   {[gate MUn4]}       {gates middle}
