@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""cmfb bench: common-mode loop gain at X (three CMFBs) and at Y (with and without the load).
+"""cmfb bench: common-mode loop gain at X (three CMFBs) and at Y (sampler in track and in hold).
 
 Every CMFB of a node is broken at its cmc wire at once, and the loop gain follows from a voltage
 and a current injection there. The probed biquad is made from nepta_lpf.spice by renaming it,
@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from nepta import measure, raw
+from nepta import measure, raw, worst
 from nepta.bench import AC_SOURCES, ROOT, Run, checked, deck, pin_commands
 from nepta.session import Session
 
@@ -52,6 +52,13 @@ def loop(session, folder, cells, injection, count):
     return raw.read_plot(path)
 
 
+def sampler_commands(vdd, track):
+    """Hold the fixture's sampler in track or in hold by altering its two clock pulses."""
+    level = vdd * int(track)
+    return (f"alter @vtrk[pulse] = [ {level} {level} 1 1e-9 1e-9 4e-9 1e-8 ]\n"
+            f"alter @vtrkb[pulse] = [ {vdd - level} {vdd - level} 1 1e-9 1e-9 4e-9 1e-8 ]")
+
+
 def main():
     run = Run.from_environment()
     biquad = run.folder / "nepta_lpf_probe.spice"
@@ -61,15 +68,15 @@ def main():
     text = text.replace("\n.end\n", f'\n.include "{biquad}"\n.end\n')
     text = re.sub(r"(?m)^\.include \"(.*fixture\.sp)\"$", lambda m: fixture_with_probe(m[1], run), text)
     session = Session(text, run.folder, "cmfb")
-    margins = {}
+    phase_margins, gain_margins = {}, {}
     count = 0
     try:
         session.command("alter @vsp[acmag] = 0\nalter @vsn[acmag] = 0")
         for band in ("lo", "hi"):
             for code in CODES:
                 session.command(pin_commands(run.vdd, code, code, band == "hi"))
-                for node, load in (("x", True), ("y", True), ("y", False)):
-                    session.command(f"alter clp = {4e-12 if load else 1e-18}\nalter cln = {4e-12 if load else 1e-18}")
+                for node, track in (("x", True), ("y", True), ("y", False)):
+                    session.command(sampler_commands(run.vdd, track))
                     plots = {}
                     for injection in ("v", "i"):
                         count += 1
@@ -81,17 +88,33 @@ def main():
                     through = sum(plots["i"][f"i(v.xip.vprobe{cell})"] for cell in cells)
                     voltage_ratio = -back / forward
                     current_ratio = through / (len(cells) - through)
-                    margin, crossing = measure.phase_margin(freq, measure.loop_gain(voltage_ratio, current_ratio))
-                    label = f"{node}{'' if load else '_noload'}_{band}_{code}"
-                    margins[label] = margin
+                    gain = measure.loop_gain(voltage_ratio, current_ratio)
+                    label = f"{node}{'' if track else '_hold'}_{band}_{code}"
+                    crossings = measure.phase_margins(freq, gain)
+                    margin, crossing = measure.phase_margin(freq, gain)
+                    phase_margins[label] = margin
                     print(f"pm_{label}_deg = {margin:.3f}")
                     print(f"ugf_{label}_mhz = {crossing / 1e6:.3f}")
-        session.command("alter clp = 4e-12\nalter cln = 4e-12")
+                    print(f"crossings_{label} = {len(crossings)}")
+                    found = measure.gain_margin(freq, gain)
+                    if found is None:
+                        print(f"gm_{label}: the phase stays above -180 degrees up to {freq[-1] / 1e9:.3g} GHz")
+                    else:
+                        gain_margins[label] = found[0]
+                        print(f"gm_{label}_db = {found[0]:.3f}")
+                        print(f"f180_{label}_mhz = {found[1] / 1e6:.3f}")
+        session.command(sampler_commands(run.vdd, True))
     finally:
         session.close()
-    worst = min(margins, key=margins.get)
-    print(f"pm_deg = {margins[worst]:.3f}")
-    print(f"worst loop: {worst}")
+    label, margin = worst.pick(phase_margins)
+    print(f"pm_deg = {margin:.3f}")
+    print(f"worst loop: {label}")
+    if gain_margins:
+        label, margin = worst.pick(gain_margins)
+        print(f"gm_db = {margin:.3f}")
+        print(f"worst gain margin: {label}")
+    else:
+        print("gain margin: no loop reaches -180 degrees within the sweep")
     return 0
 
 

@@ -172,19 +172,72 @@ def loop_gain(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def phase_margin(freq, loop):
-    """Phase margin in degrees at the first unity crossing of the loop gain's magnitude."""
+def _loop_levels(freq, loop):
+    """Frequency, loop gain in dB and phase in degrees, the phase taken relative to the multiple of
+    360 degrees nearest its start (a negative-feedback loop, T = -return/injected, starts near 0)."""
     freq, loop = _frequency_response(freq, loop)
     level_db = magnitude_db(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360 * np.round(phase[0] / 360)
+    # A loop that starts near 180 degrees feeds back positively at low frequency, where no margin
+    # read from its crossings means anything.
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop gain starts at {phase[0]:.1f} degrees at {freq[0]:.4g} Hz, "
+                           "so it is no negative-feedback loop there")
+    return freq, level_db, phase
+
+
+def _crossings(values, level):
+    """Index i and fraction of the way to i + 1 of every crossing of level, in either direction."""
+    above = values > level
+    indices = np.flatnonzero(above[:-1] != above[1:])
+    fractions = (values[indices] - level) / (values[indices] - values[indices + 1])
+    return indices, fractions
+
+
+def _between(values, indices, fractions):
+    return values[indices] + fractions * (values[indices + 1] - values[indices])
+
+
+def _log_between(freq, indices, fractions):
+    return np.exp(_between(np.log(freq), indices, fractions))
+
+
+def phase_margins(freq, loop):
+    """(frequency, phase margin in degrees) at every unity crossing of the loop gain, up or down."""
+    freq, level_db, phase = _loop_levels(freq, loop)
     if level_db[0] <= 0:
         raise MeasureError(f"loop gain is below unity at the first point ({freq[0]:.4g} Hz)")
-    crossings = np.nonzero((level_db[:-1] > 0) & (level_db[1:] <= 0))[0]
-    if crossings.size == 0:
+    indices, fractions = _crossings(level_db, 0.0)
+    if indices.size == 0:
         raise MeasureError(f"loop gain never falls through unity between {freq[0]:.4g} and {freq[-1]:.4g} Hz")
-    i = crossings[0]
-    phase = np.unwrap(np.angle(loop))
-    fraction = level_db[i] / (level_db[i] - level_db[i + 1])
-    at_crossing = phase[i] + fraction * (phase[i + 1] - phase[i])
-    # A negative-feedback loop starts near 0 degrees here (T = -return/injected).
-    return float(180 + np.degrees(at_crossing - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))), \
-        float(np.exp(np.log(freq[i]) + fraction * (np.log(freq[i + 1]) - np.log(freq[i]))))
+    margins = 180 + _between(phase, indices, fractions)
+    return list(zip(_log_between(freq, indices, fractions).tolist(), margins.tolist()))
+
+
+def phase_margin(freq, loop):
+    """The worst phase margin over every unity crossing, in degrees, and the frequency of that crossing."""
+    frequency, margin = min(phase_margins(freq, loop), key=lambda crossing: crossing[1])
+    return margin, frequency
+
+
+def gain_margins(freq, loop):
+    """(frequency, gain margin in dB) wherever the phase crosses -180 degrees (or another odd multiple
+    of 180) relative to its start. Empty where it never does within the sweep."""
+    freq, level_db, phase = _loop_levels(freq, loop)
+    found = []
+    lowest, highest = np.floor((phase.min() - 180) / 360), np.ceil((phase.max() - 180) / 360)
+    for turn in np.arange(lowest, highest + 1):
+        indices, fractions = _crossings(phase, 180 + 360 * turn)
+        found += zip(_log_between(freq, indices, fractions).tolist(), (-_between(level_db, indices, fractions)).tolist())
+    return sorted(found)
+
+
+def gain_margin(freq, loop):
+    """The worst gain margin in dB and its frequency, or None where the phase never reaches -180
+    degrees within the sweep."""
+    margins = gain_margins(freq, loop)
+    if not margins:
+        return None
+    frequency, margin = min(margins, key=lambda crossing: crossing[1])
+    return margin, frequency

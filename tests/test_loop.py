@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
-from nepta.measure import MeasureError, loop_gain, phase_margin, settling_time, tone_amplitudes
+from nepta.measure import (MeasureError, gain_margin, gain_margins, loop_gain, phase_margin, phase_margins,
+                           settling_time, tone_amplitudes)
 
 FREQ = np.logspace(3, 10, 701)
 
@@ -9,6 +11,31 @@ FREQ = np.logspace(3, 10, 701)
 def two_pole_loop(freq, gain, first, second):
     s = 2j * np.pi * freq
     return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def three_pole_loop(freq, gain, pole):
+    return gain / (1 + 1j * freq / pole) ** 3
+
+
+def resonant_loop(freq):
+    """An integrator from 10 kHz with a gain of 300, times a resonance of Q = 10 at 10 MHz.
+
+    It falls through unity near 3.4 MHz, rises above it on the resonance and falls again.
+    """
+    resonance = 1 / (1 - (freq / 1e7) ** 2 + 1j * freq / 1e7 / 10)
+    return 300 / (1 + 1j * freq / 1e4) * resonance
+
+
+def resonant_phase_deg(freq):
+    ratio = freq / 1e7
+    return -np.degrees(np.arctan(freq / 1e4) + np.arctan2(ratio / 10, 1 - ratio**2))
+
+
+def piecewise_loop(freq, level_db, phase_deg, decades=(3, 6, 8, 10)):
+    """A loop whose gain in dB and phase are straight lines in log frequency between the decades."""
+    level = np.interp(np.log10(freq), decades, level_db)
+    phase = np.interp(np.log10(freq), decades, phase_deg)
+    return 10 ** (level / 20) * np.exp(1j * np.radians(phase))
 
 
 # phase margin
@@ -37,6 +64,57 @@ def test_margin_sign_and_order_of_poles():
     assert higher < low - 10
 
 
+def test_three_equal_poles():
+    # 4 / (1 + j f/fp)^3 reaches unity at fp sqrt(4^(2/3) - 1) = 1.2328 fp, where the phase is
+    # -3 atan(1.2328) = -152.86 degrees; it reaches -180 degrees at sqrt(3) fp with a gain of 1/2.
+    margin, crossing = phase_margin(FREQ, three_pole_loop(FREQ, 4, 1e6))
+    assert margin == pytest.approx(27.142, abs=0.05)
+    assert crossing == pytest.approx(1.2328e6, rel=0.002)
+    margin_db, frequency = gain_margin(FREQ, three_pole_loop(FREQ, 4, 1e6))
+    assert margin_db == pytest.approx(6.0206, abs=0.01)
+    assert frequency == pytest.approx(np.sqrt(3) * 1e6, rel=0.002)
+
+
+def test_three_poles_at_twice_the_gain_have_no_gain_margin():
+    # At a gain of 8 the loop sits on -180 degrees exactly at unity; at 16 it is unstable.
+    assert gain_margin(FREQ, three_pole_loop(FREQ, 8, 1e6))[0] == pytest.approx(0, abs=0.01)
+    assert gain_margin(FREQ, three_pole_loop(FREQ, 16, 1e6))[0] == pytest.approx(-6.0206, abs=0.01)
+    assert phase_margin(FREQ, three_pole_loop(FREQ, 16, 1e6))[0] < 0
+
+
+def test_every_unity_crossing_of_a_resonant_loop():
+    freq = np.logspace(3, 10, 2001)
+    loop = resonant_loop(freq)
+    brackets = [(1e6, 5e6), (5e6, 1e7), (1e7, 3e7)]
+    exact = [brentq(lambda f: abs(resonant_loop(f)) - 1, *bracket) for bracket in brackets]
+    found = phase_margins(freq, loop)
+    assert [frequency for frequency, _ in found] == pytest.approx(exact, rel=0.002)
+    assert [margin for _, margin in found] == pytest.approx([180 + resonant_phase_deg(f) for f in exact], abs=0.3)
+
+    # The first crossing alone has 88 degrees; the one past the resonance decides.
+    margin, crossing = phase_margin(freq, loop)
+    assert found[0][1] > 85
+    assert margin == pytest.approx(180 + resonant_phase_deg(exact[2]), abs=0.3)
+    assert margin < -60
+    assert crossing == pytest.approx(exact[2], rel=0.002)
+
+
+def test_loop_that_crosses_unity_twice():
+    # down at 10^4.5 Hz with -40 degrees, up again at 10^7 Hz with -110 degrees
+    loop = piecewise_loop(FREQ, [20, -20, 20, 20], [-10, -70, -150, -150])
+    found = phase_margins(FREQ, loop)
+    assert [frequency for frequency, _ in found] == pytest.approx([10**4.5, 1e7], rel=1e-6)
+    assert [margin for _, margin in found] == pytest.approx([140, 70], abs=1e-6)
+    assert phase_margin(FREQ, loop) == pytest.approx((70, 1e7), rel=1e-6)
+
+
+def test_worst_crossing_in_both_orders():
+    later = piecewise_loop(FREQ, [20, -20, 20, 20], [-10, -70, -150, -150])
+    earlier = piecewise_loop(FREQ, [20, -20, 20, 20], [-80, -110, -40, -40])
+    assert phase_margin(FREQ, later) == pytest.approx((70, 1e7), rel=1e-6)
+    assert phase_margin(FREQ, earlier) == pytest.approx((85, 10**4.5), rel=1e-6)
+
+
 def test_loop_below_unity_fails():
     with pytest.raises(MeasureError, match="below unity"):
         phase_margin(FREQ, two_pole_loop(FREQ, 0.5, 1e4, 1e7))
@@ -45,6 +123,57 @@ def test_loop_below_unity_fails():
 def test_loop_that_never_crosses_fails():
     with pytest.raises(MeasureError, match="never falls"):
         phase_margin(FREQ[:100], two_pole_loop(FREQ[:100], 1e6, 1e9, 1e10))
+
+
+# gain margin
+
+def test_gain_margin_at_every_phase_crossing():
+    # -180 degrees at 10^5.25 Hz (+2.5 dB), 10^7 Hz (-20 dB) and 10^8.667 Hz (-36.67 dB)
+    loop = piecewise_loop(FREQ, [40, -10, -30, -50], [-90, -210, -150, -240])
+    found = gain_margins(FREQ, loop)
+    assert [frequency for frequency, _ in found] == pytest.approx([10**5.25, 1e7, 10**(26 / 3)], rel=1e-6)
+    assert [margin for _, margin in found] == pytest.approx([-2.5, 20, 110 / 3], abs=1e-6)
+
+
+def test_worst_gain_margin_in_both_orders():
+    first = piecewise_loop(FREQ, [40, -10, -30, -50], [-90, -210, -150, -240])
+    last = piecewise_loop(FREQ, [40, -30, -20, 10], [-90, -210, -150, -240])
+    assert gain_margin(FREQ, first) == pytest.approx((-2.5, 10**5.25), rel=1e-6)
+    assert gain_margin(FREQ, last) == pytest.approx((10, 10**(26 / 3)), rel=1e-6)
+
+
+def test_phase_taken_from_its_start():
+    # The same loop read with its phase a whole turn away gives the same margins.
+    loop = three_pole_loop(FREQ, 4, 1e6)
+    turned = np.abs(loop) * np.exp(1j * (np.unwrap(np.angle(loop)) - 2 * np.pi))
+    assert gain_margin(FREQ, turned) == pytest.approx(gain_margin(FREQ, loop))
+    assert phase_margin(FREQ, turned) == pytest.approx(phase_margin(FREQ, loop))
+
+
+def test_positive_feedback_at_low_frequency_fails():
+    inverted = -three_pole_loop(FREQ, 4, 1e6)
+    with pytest.raises(MeasureError, match="no negative-feedback loop"):
+        phase_margin(FREQ, inverted)
+    with pytest.raises(MeasureError, match="no negative-feedback loop"):
+        gain_margin(FREQ, inverted)
+
+
+def test_two_pole_loop_has_no_gain_margin_crossing():
+    assert gain_margins(FREQ, two_pole_loop(FREQ, 1000, 1e4, 1e7)) == []
+    assert gain_margin(FREQ, two_pole_loop(FREQ, 1000, 1e4, 1e7)) is None
+
+
+@pytest.mark.parametrize("freq, loop, phrase", [
+    (FREQ, np.where(FREQ > 1e6, np.nan, 1000.0), "NaN"),
+    (FREQ, three_pole_loop(FREQ[1:], 4, 1e6), "differ in shape"),
+    (FREQ[::-1], three_pole_loop(FREQ[::-1], 4, 1e6), "increasing"),
+    (FREQ[:1], three_pole_loop(FREQ[:1], 4, 1e6), "at least two"),
+])
+def test_garbled_loop_fails(freq, loop, phrase):
+    with pytest.raises(MeasureError, match=phrase):
+        phase_margin(freq, loop)
+    with pytest.raises(MeasureError, match=phrase):
+        gain_margin(freq, loop)
 
 
 # the two injections
