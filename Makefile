@@ -12,6 +12,7 @@ all: netlists trim_dec
 include mk/trim_dec.mk
 include mk/bias_dac.mk
 include mk/layout.mk
+include mk/sampler.mk
 
 # xschem leaves
 # The schematics are typed out by their scripts; xschem then netlists every one.
