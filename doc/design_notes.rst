@@ -126,13 +126,40 @@ input pairs give 190 uV, the sixteen sink devices 183 uV, the mirror diodes 106 
 noise is nearly that of the input pairs.
 
 The sign-off run on the schematic after the fixes above gives 244, 288 and 367 uVrms at tt -40 C,
-tt 27 C and ss 125 C. The input pairs give about a third of the noise power there.
+tt 27 C and ss 125 C. At tt and 27 C the input pairs' channel noise is 39% of the noise power, the
+sinks' flicker 28% and their channel noise 13%, and the mirror diodes 10%.
+
+In the high range the pair's gm is a quarter of G, so the pair alone gives the noise of a
+transconductor four times too weak. Its share falls only as the capacitors and the current rise
+together (noise power as 1/C at a fixed cutoff), and the ratios of the other contributions to it
+do not change with that scale. Both had to move.
 
 Attempt 1 ran the sinks at gm/Id of 4 (W = 0.5, L = 1) with a stacked replica for their cascode
 bias. The noise fell to 260 uVrms at 27 C, but the smaller diode gm moved the cmc pole down and the
-common-mode loop at X, high range, code 15 fell to 37 degrees. It was not kept. The row stays open;
-the remaining levers are the sinks' gm against the CMFB's loop gain, the mirror's gm, and larger
-capacitors, which need more current than the top code now leaves.
+common-mode loop at X, high range, code 15 fell to 37 degrees. It was not kept.
+
+Attempt 2 split each sink unit into a fixed part on long devices at gm/Id
+of 8 and a small part on cmc, with capacitors and current 1.75 times the first cut's. The noise
+was 184 and 229 uVrms at tt 27 and 125 C, but the filter had a second operating point with X and Y
+at 0 V at most codes, because the fixed part kept sinking with the pairs off. Biasing the fixed part
+from dp and dn removed that point, but its replica, a seventh of a unit by width, copied 76 to 96%
+of the unit current as the code moved, and the output common mode sat 100 to 200 mV low. It was
+not kept.
+
+Attempt 3, kept: the sinks stay on cmc as in the first cut, and each sink device and the cmc diode
+get a res_high_po resistor of 3.5 kOhm under their source (gm R about 0.9, 70 mV at ib = 10 uA).
+That halves their channel noise and cuts their flicker about fourfold, and the copy stays 1:1
+because the diode is degenerated the same way. The cascode bias vcn follows the drop through a
+14 kOhm resistor under its diode. The sink-gate switches of units 2 to 4 are shared by both sides,
+which made their channel noise common mode. At ss and 125 C they had given 18% of the noise power.
+The capacitors and the OTA current are twice the first cut's (C1 = 7.7 pF, C2 = 11.3 pF plus the
+4 pF sampler, an 80 uA tail). The noise bench then gives 214, 209 and 222 uVrms at tt, ss and ff,
+each at 125 C (``signoff sim signoff/nepta.toml noise --corner tt,ss,ff``, schematic), and the power
+bench 2.67 mW at tt. The input pairs are now 54% of the noise power.
+
+The first cmc diode of this attempt was two devices of half a sink device's width. It copied 8%
+off at ff, and the output common mode sat 37 mV low at code 0 and 125 C. The diode is now one sink
+device, so every unit is an exact count of two.
 
 Trim decoder glitch on a live range switch
 ------------------------------------------

@@ -21,19 +21,20 @@ xg3 xp xn outp outn d3p d3n vcm cm3 cm3 ib3 rng rng_b vdd vss gm_cell
 xg4 outn outp xp xn d14p d14n vcm cm4 cm4 ib4 rng rng_b vdd vss gm_cell
 
 * integrating capacitors, top plate on the signal
-* C1 = 3.9 pF a side. C2 = 3.9 pF plus the 4 pF sampler, so C2 = 2 C1 and Q = 0.71.
-xc1p c1p vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
-xc1n c1n vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
-xc2p c2p vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
-xc2n c2n vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44 mult=1
+* C1 = 7.7 pF a side. C2 = 11.3 pF plus the 4 pF sampler, so C2 = 2 C1 and Q = 0.71.
+* Twice the first cut's, with twice the current, for noise.
+xc1p c1p vss sky130_fd_pr__cap_mim_m3_1 w=62 l=62 mult=1
+xc1n c1n vss sky130_fd_pr__cap_mim_m3_1 w=62 l=62 mult=1
+xc2p c2p vss sky130_fd_pr__cap_mim_m3_1 w=75 l=75 mult=1
+xc2n c2n vss sky130_fd_pr__cap_mim_m3_1 w=75 l=75 mult=1
 
-* phase lead under each capacitor, about 350 Ohm of poly
+* phase lead under each capacitor, about 175 and 120 Ohm of poly
 * The mirror's pole near 170 MHz lags each integrator by 7 degrees at 20 MHz, which raised the
-* high range's cutoff 18% above four times the low range's. The zero of R and C cancels most of it.
-xr1p xp c1p sky130_fd_pr__res_generic_po w=1 l=7 mult=1
-xr1n xn c1n sky130_fd_pr__res_generic_po w=1 l=7 mult=1
-xr2p outp c2p sky130_fd_pr__res_generic_po w=1 l=7 mult=1
-xr2n outn c2n sky130_fd_pr__res_generic_po w=1 l=7 mult=1
+* high range's cutoff 18% above four times the low range's. The zero of R and C (1.3 ns) cancels most of it.
+xr1p xp c1p sky130_fd_pr__res_generic_po w=2 l=7 mult=1
+xr1n xn c1n sky130_fd_pr__res_generic_po w=2 l=7 mult=1
+xr2p outp c2p sky130_fd_pr__res_generic_po w=2.9 l=7 mult=1
+xr2n outn c2n sky130_fd_pr__res_generic_po w=2.9 l=7 mult=1
 
 * wire estimates
 cw_xp xp vss 30f

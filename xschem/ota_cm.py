@@ -20,61 +20,74 @@ UNIT = dict(model="nfet_01v8", w=5, l=2)
 for k in range(4):
     sheet.fet(f"MB{k}", d="ib", g="ib", s="vss", b="vss", note="ib diode, 4 units" if k == 0 else "", **UNIT)
 
-# tail, 40 uA
-for k in range(16):
-    sheet.fet(f"MT{k}", d="tail", g="ib", s="vss", b="vss", note="tail, 16 units" if k == 0 else "", **UNIT)
+# tail, 80 uA
+for k in range(32):
+    sheet.fet(f"MT{k}", d="tail", g="ib", s="vss", b="vss", note="tail, 32 units" if k == 0 else "", **UNIT)
 
-# input pair
-note = "lvt keeps the tail at 0.2 V at ss -40 C; 20 um2 for flicker; gm/Id about 10"
-sheet.fet("M1", "nfet_01v8_lvt", "dp", "inp", "tail", "vss", 9, 2.25, 2, note)
-sheet.fet("M2", "nfet_01v8_lvt", "dn", "inn", "tail", "vss", 9, 2.25, 2)
+# input pair, two devices a side for the common-centroid layout
+# 40 uA a side. The pair's current and the capacitors were both doubled for noise, since in
+# the high range the pair's gm is only a quarter of G.
+note = "lvt keeps the tail at 0.2 V at ss -40 C; 40 um2 a side for flicker; gm/Id about 10"
+for side, gate in (("1", "inp"), ("2", "inn")):
+    for half in "ab":
+        sheet.fet(f"M{side}{half}", "nfet_01v8_lvt", "dp" if side == "1" else "dn", gate, "tail", "vss", 9, 2.25, 1,
+                  note if side == "1" and half == "a" else "")
 
 # mirror diodes, wide-swing: the cascode matches the diode's drain to the units'
 for side in "pn":
-    sheet.fet(f"MD{side}", "pfet_01v8_lvt", f"a{side}", f"d{side}", "vdd", "vdd", 5, 0.5, 1, "diode = one unit, lvt for headroom")
-    sheet.fet(f"MDC{side}", "pfet_01v8_lvt", f"d{side}", "vcp", f"a{side}", "vdd", 12, 0.7, 1, "as the unit cascodes")
+    sheet.fet(f"MD{side}", "pfet_01v8_lvt", f"a{side}", f"d{side}", "vdd", "vdd", 10, 0.5, 1, "diode = one unit, lvt for headroom")
+    sheet.fet(f"MDC{side}", "pfet_01v8_lvt", f"d{side}", "vcp", f"a{side}", "vdd", 24, 0.7, 1, "as the unit cascodes")
 
 # output mirrors: dp to outn, dn to outp; units 2-4 switched off in the low range
 for side, diode, out in (("n", "dp", "outn"), ("p", "dn", "outp")):
     for k in range(1, 5):
         gate = diode if k == 1 else f"g{side}{k}"
-        sheet.fet(f"MU{side}{k}", "pfet_01v8_lvt", f"c{side}{k}", gate, "vdd", "vdd", 5, 0.5, 1,
-                  "unit = diode; short and narrow for the mirror pole, wide enough for 0.2 V across it" if k == 1 else "")
-        sheet.fet(f"MK{side}{k}", "pfet_01v8_lvt", out, "vcp" if k == 1 else "vcq", f"c{side}{k}", "vdd", 12, 0.7, 1,
+        sheet.fet(f"MU{side}{k}", "pfet_01v8_lvt", f"c{side}{k}", gate, "vdd", "vdd", 10, 0.5, 1,
+                  "unit = diode; short for the mirror pole, wide enough for 0.2 V across it" if k == 1 else "")
+        sheet.fet(f"MK{side}{k}", "pfet_01v8_lvt", out, "vcp" if k == 1 else "vcq", f"c{side}{k}", "vdd", 24, 0.7, 1,
                   "own cascode, so density does not move with range; L 0.7 for a 2% copy at ff 125 C" if k == 1 else "")
         if k > 1:
-            sheet.fet(f"MS{side}{k}", "pfet_01v8_lvt", f"g{side}{k}", "rng_b", diode, "vdd", 0.84, 0.35, 1,
+            sheet.fet(f"MS{side}{k}", "pfet_01v8_lvt", f"g{side}{k}", "rng_b", diode, "vdd", 1.7, 0.35, 1,
                       "lvt: dp sits at 0.75 V at ss -40 C" if k == 2 else "")
-            sheet.fet(f"MSX{side}{k}", "nfet_01v8_lvt", f"g{side}{k}", "rng", diode, "vss", 0.84, 0.35, 1,
+            sheet.fet(f"MSX{side}{k}", "nfet_01v8_lvt", f"g{side}{k}", "rng", diode, "vss", 1.7, 0.35, 1,
                       "nmos half: the pmos alone lagged 2.5 dB of peaking at ss -40 C" if k == 2 else "")
-            sheet.fet(f"MO{side}{k}", "pfet_01v8_lvt", f"g{side}{k}", "rng", "vdd", "vdd", 0.84, 0.35, 1)
+            sheet.fet(f"MO{side}{k}", "pfet_01v8_lvt", f"g{side}{k}", "rng", "vdd", "vdd", 1.7, 0.35, 1)
 
 # cascode gates of units 2-4: off with their units in the low range. An lvt unit with its gate at
 # vdd alone leaked 1.4 uA at ff 125 C, and three of them moved the output common mode by 0.12 V.
-sheet.fet("MCS", "pfet_01v8_lvt", "vcq", "rng_b", "vcp", "vdd", 0.84, 0.35, 1)
-sheet.fet("MCSX", "nfet_01v8_lvt", "vcq", "rng", "vcp", "vss", 0.84, 0.35, 1, "vcp is 0.45 V at ss -40 C")
-sheet.fet("MCO", "pfet_01v8_lvt", "vcq", "rng", "vdd", "vdd", 0.84, 0.35, 1)
+sheet.fet("MCS", "pfet_01v8_lvt", "vcq", "rng_b", "vcp", "vdd", 1.7, 0.35, 1)
+sheet.fet("MCSX", "nfet_01v8_lvt", "vcq", "rng", "vcp", "vss", 1.7, 0.35, 1, "vcp is 0.45 V at ss -40 C")
+sheet.fet("MCO", "pfet_01v8_lvt", "vcq", "rng", "vdd", "vdd", 1.7, 0.35, 1)
 
-# sinks: two devices of 10 uA each a unit, switched with the mirror units
-# L 0.5 keeps the gate load on cmc low: in the high range cmc drives all 16.
+# sinks: two devices of 20 uA each a unit, switched with the mirror units
+# L 0.5 keeps the gate load on cmc low: in the high range cmc drives all 16. Their channel and
+# flicker noise were 40% of the filter's, so each has 3.5 kOhm of poly under it (gm R about 0.9),
+# and the cmc diode the same, which keeps the copy 1:1.
 for side, out in (("n", "outn"), ("p", "outp")):
     for k in range(1, 5):
-        gate = "cmc" if k == 1 else f"h{side}{k}"
+        gate = "cmc" if k == 1 else f"h{k}"
         for half in "ab":
-            sheet.fet(f"MQ{side}{k}{half}", "nfet_01v8", f"e{side}{k}", gate, "vss", "vss", 2.5, 0.5, 1,
+            sheet.fet(f"MQ{side}{k}{half}", "nfet_01v8", f"e{side}{k}{half}", gate, f"r{side}{k}{half}", "vss", 5, 0.5, 1,
                       "sink unit = cmc diode; small gates for the cmc pole" if k == 1 and half == "a" else "")
-            sheet.fet(f"MR{side}{k}{half}", "nfet_01v8", out, "vcn", f"e{side}{k}", "vss", 3, 0.5, 1,
+            sheet.res(f"RQ{side}{k}{half}", f"r{side}{k}{half}", "vss", 0.69, 5.45,
+                      "degeneration, 70 mV at ib = 10 uA" if k == 1 and half == "a" else "")
+            sheet.fet(f"MR{side}{k}{half}", "nfet_01v8", out, "vcn", f"e{side}{k}{half}", "vss", 6, 0.5, 1,
                       "cascode, as the diode's" if k == 1 and half == "a" else "")
-        if k > 1:
-            sheet.fet(f"MT{side}{k}", "nfet_01v8_lvt", f"h{side}{k}", "rng", "cmc", "vss", 0.84, 0.15, 1,
-                      "lvt: cmc near 0.8 V at ss -40 C" if k == 2 else "")
-            sheet.fet(f"MF{side}{k}", "nfet_01v8_lvt", f"h{side}{k}", "rng_b", "vss", "vss", 0.84, 0.15, 1)
 
-# cmc diode, cascoded like a sink unit, fixed in both ranges so that the sinks follow the 4:1 mirror.
-# It takes the CMFB's 20 uA, so its gm puts the cmc pole well above the loop's crossing.
-for half in "ab":
-    sheet.fet(f"MND{half}", "nfet_01v8", "nb", "cmc", "vss", "vss", 2.5, 0.5, 1, "as one sink unit" if half == "a" else "")
-    sheet.fet(f"MNDC{half}", "nfet_01v8", "cmc", "vcn", "nb", "vss", 3, 0.5, 1)
+# sink gates of units 2-4, one node a unit for both sides
+# Switches a side apart put their channel noise on the sinks differentially: 18% of the noise at
+# ss and 125 C. Shared, it is common mode and cancels.
+for k in range(2, 5):
+    sheet.fet(f"MT{k}", "nfet_01v8_lvt", f"h{k}", "rng", "cmc", "vss", 1.68, 0.15, 1,
+              "lvt: cmc near 0.9 V at ss -40 C; four gates" if k == 2 else "")
+    sheet.fet(f"MF{k}", "nfet_01v8_lvt", f"h{k}", "rng_b", "vss", "vss", 0.84, 0.15, 1)
+
+# cmc diode: one sink device with its resistor and cascode, fixed in both ranges so that the sinks
+# follow the 4:1 mirror. It takes the CMFB's 20 uA, and a sink unit of two devices copies it twice.
+# A diode of two half-width devices copied 8% off at ff, which moved the output common mode 37 mV.
+sheet.fet("MND", "nfet_01v8", "nb", "cmc", "nr", "vss", 5, 0.5, 1, "as one sink device")
+sheet.res("RND", "nr", "vss", 0.69, 5.45)
+sheet.fet("MNDC", "nfet_01v8", "cmc", "vcn", "nb", "vss", 6, 0.5, 1)
 
 # cascode bias replicas, 5 uA each
 for k in range(2):
@@ -83,16 +96,19 @@ for k in range(2):
 sheet.fet("MBP", "pfet_01v8_lvt", "vcp", "vcp", "vdd", "vdd", 1, 2, 1, "weak diode: vcp leaves 0.3 V across the units")
 sheet.fet("MBQ", "pfet_01v8_lvt", "vrp", "vrp", "vdd", "vdd", 2, 1, 1)
 sheet.fet("MBS", "pfet_01v8_lvt", "vcn", "vrp", "vdd", "vdd", 2, 1, 1)
-sheet.fet("MBN", "nfet_01v8", "vcn", "vcn", "vss", "vss", 0.5, 4, 1, "weak diode: vcn leaves 0.3 V across the sinks")
+sheet.fet("MBN", "nfet_01v8", "vcn", "vcn", "vnr", "vss", 1, 4, 1, "weak diode: vcn leaves 0.3 V across the sinks")
+sheet.res("RBN", "vnr", "vss", 0.69, 27.7, "3.5 sink resistors at 5 uA: vcn follows their drop over codes")
 
 # wire estimates
-loads = {"inp": "3f", "inn": "3f", "outp": "6f", "outn": "6f", "dp": "6f", "dn": "6f", "cmc": "6f", "ib": "3f",
-         "rng": "12f", "rng_b": "12f", "tail": "3f", "ap": "1f", "an": "1f", "vcp": "8f", "vcq": "6f", "vcn": "8f", "vrp": "2f", "nb": "1f"}
+loads = {"inp": "4f", "inn": "4f", "outp": "8f", "outn": "8f", "dp": "8f", "dn": "8f", "cmc": "8f", "ib": "3f",
+         "rng": "12f", "rng_b": "12f", "tail": "4f", "ap": "1f", "an": "1f", "vcp": "8f", "vcq": "8f", "vcn": "10f", "vrp": "2f", "vnr": "1f", "nb": "1f"}
 for side in "np":
     for k in range(1, 5):
-        loads[f"c{side}{k}"] = loads[f"e{side}{k}"] = "1f"
+        loads[f"c{side}{k}"] = "1f"
         if k > 1:
-            loads[f"g{side}{k}"] = loads[f"h{side}{k}"] = "1f"
+            loads[f"g{side}{k}"] = "1f"
+for k in range(2, 5):
+    loads[f"h{k}"] = "2f"
 for net, farads in loads.items():
     sheet.wire_load(net, farads)
 

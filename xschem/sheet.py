@@ -7,6 +7,7 @@ DEVICES = {
     "pfet_01v8_lvt": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
 }
 CAPACITOR = {"p": (0, -30), "m": (0, 30)}
+RESISTOR = {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}
 MIM = {"c0": (0, -30), "c1": (0, 30)}
 PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 
@@ -30,6 +31,13 @@ class Sheet:
         x, y = self._place()
         self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} L={l} W={w} nf={nf} mult=1 model={model} spiceprefix=X}}")
         self._labels(x, y, DEVICES[model], {"D": d, "G": g, "S": s, "B": b})
+        if note:
+            self.lines.append(f"T {{{note}}} {x + 30} {y + 40} 0 0 0.15 0.15 {{}}")
+
+    def res(self, name, plus, minus, w, l, note="", model="res_high_po", body="vss"):
+        x, y = self._place()
+        self.lines.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name} W={w} L={l} model={model} spiceprefix=X mult=1}}")
+        self._labels(x, y, RESISTOR, {"P": plus, "M": minus, "B": body})
         if note:
             self.lines.append(f"T {{{note}}} {x + 30} {y + 40} 0 0 0.15 0.15 {{}}")
 
