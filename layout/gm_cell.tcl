@@ -138,16 +138,16 @@ set rows {
         {1.0 0 {dummy:sink $sinkrow dummy:sink}}
         {31.5 0 {dummy:pair M1 M2 M2 M1 dummy:pair}}
         {50.5 0 {dummy:sense cmfb_MA1 cmfb_MA2 cmfb_MB2 cmfb_MB1 dummy:sense}}
-        {73.0 0 {MBP MBQ MBS}}
-        {81.0 1.56 {dummy:mirror $mirrorrow dummy:mirror}}
-        {100.5 0 {$rangeswitches}}
-        {118.5 0 {cmfb_MPQ cmfb_MPD cmfb_MPM}}
+        {72.6 0 {$rangeswitches}}
+        {90.2 1.56 {dummy:mirror $mirrorrow dummy:mirror}}
+        {109.5 0 {MBP MBQ MBS}}
+        {117.5 0 {cmfb_MPQ cmfb_MPD cmfb_MPM}}
     }
     upper up {
         {1.0 0 {dummy:sinkcascode $sinkcascoderow dummy:sinkcascode}}
         {29.0 0 {MBN}}
         {50.5 0 {$sinkswitches MCSX MSXn2 MSXn3 MSXn4 MSXp2 MSXp3 MSXp4}}
-        {81.0 1.56 {dummy:cascode $cascoderow dummy:cascode}}
+        {90.2 1.56 {dummy:cascode $cascoderow dummy:cascode}}
     }
 }
 
