@@ -11,7 +11,7 @@ sampler: all $(VENV)
 	@command -v signoff >/dev/null || { echo "sampler: signoff not found" >&2; exit 1; }
 	@mkdir -p $(SAMPLER_OUT)
 	printf '%s\n' 'include = "signoff/nepta.toml"' 'name = "sampler"' '' '[[bench]]' 'name = "sampler"' \
-		'deck = "benches/sampler.sp"' 'post = "$$python benches/sampler.py"' > $(SAMPLER_OUT)/sampler.toml
+		'deck = "benches/sampler.sp"' 'post = "$$python benches/sampler.py"' 'minutes = 90' > $(SAMPLER_OUT)/sampler.toml
 	$(SAMPLER_COMMAND)
 	PYTHONPATH=. $(VENV_PYTHON) benches/sampler.py record doc/sampler_run.csv "make sampler ($(SAMPLER_COMMAND))" \
 		$(SAMPLER_OUT)/run/spec/sampler/*/sampler.json
