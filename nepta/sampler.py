@@ -121,10 +121,10 @@ def measure(clocked, reference, start, stop):
         inside = (clocked.time > edge) & (clocked.time <= end)
         times = np.concatenate([[edge], clocked.time[inside]])
         excursion = {}
-        for name, signal in (("output", "output"), ("common", "common")):
+        for signal in ("output", "common"):
             own = np.interp(times, clocked.time, getattr(clocked, signal))
             ideal = np.interp(times, reference.time, getattr(reference, signal))
-            excursion[name] = (own - own[0]) - (ideal - ideal[0])
+            excursion[signal] = (own - own[0]) - (ideal - ideal[0])
 
         held = np.interp(edge, clocked.time, clocked.held)
         output = np.interp(edge, clocked.time, clocked.output)
