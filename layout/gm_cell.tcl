@@ -3,33 +3,42 @@
 
 set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
-# device sizes: model, W, L and nf as in xschem/ota_cm.py and xschem/cmfb_dda.py
+# device sizes as in xschem/ota_cm.py and xschem/cmfb_dda.py: model, W, L and nf; for a resistor,
+# nf is the number of segments in series
 array set size {
-    unit        {nfet_01v8     5    2    1}
-    pair        {nfet_01v8_lvt 9    2.25 2}
-    sense       {nfet_01v8_lvt 3    2.25 1}
-    mirror      {pfet_01v8_lvt 5    0.5  1}
-    cascode     {pfet_01v8_lvt 12   0.7  1}
-    pswitch     {pfet_01v8_lvt 0.84 0.35 1}
-    nswitch     {nfet_01v8_lvt 0.84 0.35 1}
-    sink        {nfet_01v8     2.5  0.5  1}
-    sinkcascode {nfet_01v8     3    0.5  1}
-    sinkswitch  {nfet_01v8_lvt 0.84 0.15 1}
-    vcpdiode    {pfet_01v8_lvt 1    2    1}
-    vrpdiode    {pfet_01v8_lvt 2    1    1}
-    vcndiode    {nfet_01v8     0.5  4    1}
-    load        {pfet_01v8_lvt 4    1    1}
+    unit         {nfet_01v8        5    2    1}
+    pair         {nfet_01v8_lvt    9    2.25 1}
+    sense        {nfet_01v8_lvt    3    2.25 1}
+    mirror       {pfet_01v8_lvt    10   0.5  1}
+    cascode      {pfet_01v8_lvt    24   0.7  1}
+    pswitch      {pfet_01v8_lvt    1.7  0.35 1}
+    nswitch      {nfet_01v8_lvt    1.7  0.35 1}
+    sink         {nfet_01v8        5    0.5  1}
+    sinkcascode  {nfet_01v8        6    0.5  1}
+    degeneration {res_high_po_0p69 0.69 5.45 1}
+    sinkswitch   {nfet_01v8_lvt    1.68 0.15 1}
+    sinkoff      {nfet_01v8_lvt    0.84 0.15 1}
+    vcpdiode     {pfet_01v8_lvt    1    2    1}
+    vrpdiode     {pfet_01v8_lvt    2    1    1}
+    vcndiode     {nfet_01v8        1    4    1}
+    vcnresistor  {res_high_po_0p69 0.69 27.7 2}
+    load         {pfet_01v8_lvt    4    1    1}
 }
 
-# devices: kind, left net, gate net, right net (the body is vss or vdd by model)
+# devices: kind, left net, gate net, right net (the body is vss or vdd by model);
+# resistors: kind and their two ends
 proc device {name kind left gate right} {
     global device
     set device($name) [list $kind $left $gate $right]
 }
+proc resistor {name kind end0 end1} {
+    global device
+    set device($name) [list $kind $end0 $end1]
+}
 
 # bias units, named by the net that they drive
 for {set k 0} {$k < 4} {incr k} {device MB$k unit ib ib vss}
-for {set k 0} {$k < 16} {incr k} {device MT$k unit tail ib vss}
+for {set k 0} {$k < 32} {incr k} {device MT$k unit tail ib vss}
 for {set k 0} {$k < 2} {incr k} {
     device MBC$k unit vcp ib vss
     device MBR$k unit vrp ib vss
@@ -40,8 +49,10 @@ for {set k 0} {$k < 8} {incr k} {
 }
 
 # input pair, mirrors and their range switches
-device M1 pair dp inp tail
-device M2 pair dn inn tail
+foreach half {a b} {
+    device M1$half pair dp inp tail
+    device M2$half pair dn inn tail
+}
 foreach side {p n} {
     device MD$side mirror a$side d$side vdd
     device MDC$side cascode a$side vcp d$side
@@ -61,27 +72,29 @@ device MCS pswitch vcq rng_b vcp
 device MCSX nswitch vcq rng vcp
 device MCO pswitch vcq rng vdd
 
-# sinks, cmc diode and cascode bias
+# degenerated sinks, their shared gate switches, cmc diode and cascode bias
 foreach {side out} {n outn p outp} {
     for {set k 1} {$k <= 4} {incr k} {
         foreach half {a b} {
-            device MQ$side$k$half sink e$side$k [expr {$k == 1 ? "cmc" : "h$side$k"}] vss
-            device MR$side$k$half sinkcascode e$side$k vcn $out
-        }
-        if {$k > 1} {
-            device MT$side$k sinkswitch h$side$k rng cmc
-            device MF$side$k sinkswitch h$side$k rng_b vss
+            device MQ$side$k$half sink e$side$k$half [expr {$k == 1 ? "cmc" : "h$k"}] r$side$k$half
+            resistor RQ$side$k$half degeneration r$side$k$half vss
+            device MR$side$k$half sinkcascode e$side$k$half vcn $out
         }
     }
 }
-foreach half {a b} {
-    device MND$half sink nb cmc vss
-    device MNDC$half sinkcascode nb vcn cmc
+# The schematic's MT2 to MT4 share their names with tail units, so they are MH here.
+for {set k 2} {$k <= 4} {incr k} {
+    device MH$k sinkswitch h$k rng cmc
+    device MF$k sinkoff h$k rng_b vss
 }
+device MND sink nb cmc nr
+resistor RND degeneration nr vss
+device MNDC sinkcascode nb vcn cmc
 device MBP vcpdiode vcp vcp vdd
 device MBQ vrpdiode vrp vrp vdd
 device MBS vrpdiode vcn vrp vdd
-device MBN vcndiode vcn vcn vss
+device MBN vcndiode vcn vcn vnr
+resistor RBN vcnresistor vnr vss
 
 # common-mode sense
 device cmfb_MA1 sense cmp outp sa
@@ -93,7 +106,7 @@ device cmfb_MPM load cmfb cmp vdd
 device cmfb_MPQ load cmq cmq vdd
 
 # bias row: mirrored about its centre, with every group spread over the row
-set half {ib tail tail sa sb tail tail ib tail tail sa sb vcp sa sb tail tail vrp sa sb}
+set half {ib tail tail sa sb tail tail tail tail sa sb vcp tail tail tail tail ib sa sb tail tail tail tail vrp sa sb tail tail}
 array set group {ib MB tail MT vcp MBC vrp MBR sa cmfb_MTa sb cmfb_MTb}
 array set taken {}
 set biasrow {}
@@ -108,75 +121,86 @@ set mirrorrow {MUn4 MUp3 MUn2 MUp1 MDp MDn MUn1 MUp2 MUn3 MUp4}
 set cascoderow {}
 foreach name $mirrorrow {lappend cascoderow [string map {MU MK MD MDC} $name]}
 
+# sink columns: each sink beside its resistor, its cascode above it
 set sinkrow {}
 set sinkcascoderow {}
-foreach k {4 3 2 1} {
-    foreach half {a b} {lappend sinkrow MQn$k$half; lappend sinkcascoderow MRn$k$half}
-}
-lappend sinkrow MNDa MNDb
-lappend sinkcascoderow MNDCa MNDCb
-foreach k {1 2 3 4} {
-    foreach half {a b} {lappend sinkrow MQp$k$half; lappend sinkcascoderow MRp$k$half}
+foreach {side order} {n {4 3 2 1} - {} p {1 2 3 4}} {
+    if {$side eq "-"} {
+        lappend sinkrow MND RND
+        lappend sinkcascoderow MNDC gap
+        continue
+    }
+    foreach k $order {
+        foreach half {a b} {
+            lappend sinkrow MQ$side$k$half RQ$side$k$half
+            lappend sinkcascoderow MR$side$k$half gap
+        }
+    }
 }
 
 set sinkswitches {}
+for {set k 2} {$k <= 4} {incr k} {lappend sinkswitches MH$k MF$k}
 set rangeswitches {}
 foreach side {n p} {
-    foreach k {2 3 4} {
-        lappend sinkswitches MT$side$k MF$side$k
-        lappend rangeswitches MS$side$k MO$side$k
-    }
+    foreach k {2 3 4} {lappend rangeswitches MS$side$k MO$side$k}
 }
 set rangeswitches [linsert $rangeswitches 6 MCS MCO]
 
-# rows, bottom to top: gate side, then sections of {x pitch items}; pitch 0 packs the devices
+# rows, bottom to top: gate side, then sections of {x pitch items}; pitch 0 packs the devices,
+# and a gap leaves one place of a fixed pitch empty
 set rows {
     bias up {
         {1.0 0 {dummy:unit $biasrow dummy:unit}}
     }
     lower down {
-        {1.0 0 {dummy:sink $sinkrow dummy:sink}}
-        {31.5 0 {dummy:pair M1 M2 M2 M1 dummy:pair}}
-        {50.5 0 {dummy:sense cmfb_MA1 cmfb_MA2 cmfb_MB2 cmfb_MB1 dummy:sense}}
-        {72.6 0 {$rangeswitches}}
-        {90.2 1.56 {dummy:mirror $mirrorrow dummy:mirror}}
-        {109.5 0 {MBP MBQ MBS}}
-        {117.5 0 {cmfb_MPQ cmfb_MPD cmfb_MPM}}
+        {1.0 1.5 {dummy:sink $sinkrow dummy:sink}}
+        {56.5 0 {dummy:pair M1a M2a M2b M1b dummy:pair}}
+        {86.5 0 {dummy:sense cmfb_MA1 cmfb_MA2 cmfb_MB2 cmfb_MB1 dummy:sense}}
+        {109.0 0 {$rangeswitches}}
+        {127.0 1.56 {dummy:mirror $mirrorrow dummy:mirror}}
+        {146.5 0 {MBP MBQ MBS}}
+        {154.5 0 {cmfb_MPQ cmfb_MPD cmfb_MPM}}
     }
     upper up {
-        {1.0 0 {dummy:sinkcascode $sinkcascoderow dummy:sinkcascode}}
-        {29.0 0 {MBN}}
-        {50.5 0 {$sinkswitches MCSX MSXn2 MSXn3 MSXn4 MSXp2 MSXp3 MSXp4}}
-        {90.2 1.56 {dummy:cascode $cascoderow dummy:cascode}}
+        {1.0 1.5 {dummy:sinkcascode $sinkcascoderow dummy:sinkcascode}}
+        {76.0 0 {MBN RBN RBN}}
+        {86.5 0 {$sinkswitches MCSX MSXn2 MSXn3 MSXn4 MSXp2 MSXp3 MSXp4}}
+        {127.0 1.56 {dummy:cascode $cascoderow dummy:cascode}}
     }
 }
 
-# bands of horizontal tracks between the rows, bottom to top; nets in braces share a track.
+# bands of horizontal tracks between the rows, bottom to top; nets in braces share a track, and
+# a dash is a track left free for a tap bar.
 # Where two rows face one band, the lower row's nets take the lower tracks. A quiet track lies
 # between the two sides of each differential pair of nets.
-set bands {
-    below {vss ib tail vcp vrp sa sb}
-    gates {ib {cmc vdd} {inp outp dp} {vcm gn2} {inn outn dn} vss {hn2 gn3} {hn3 gn4} {hn4 gp2} {hp2 gp3} {hp3 gp4} {hp4 rng cmp} {rng_b cmq} {vcp vrp}}
-    middle {{tail sa sb} cmp cmq {en1 en2 en3 en4 ep1 ep2 ep3 ep4 nb cn1 cn2 cn3 cn4 cp1 cp2 cp3 cp4 an ap} vss vdd dp {hn2 hn3 hn4 hp2 hp3 hp4} dn gn2 gn3 gn4 gp2 gp3 gp4 cmc vcq vcp vcn outn {vrp cmfb} outp}
-    above {{vss vdd} vcn rng rng_b vcp vcq}
+set locals {}
+foreach side {n p} {
+    for {set k 1} {$k <= 4} {incr k} {
+        lappend locals c$side$k
+        foreach half {a b} {lappend locals e$side$k$half r$side$k$half}
+    }
 }
+lappend locals nb nr an ap
+set bands [subst {
+    below {vss ib tail vcp vrp sa sb}
+    gates {ib {cmc vdd} {inp outp dp} {vcm gn2} {inn outn dn} vss {h2 gn3} {h3 gn4} {h4 gp2} gp3 gp4 {rng cmp} {rng_b cmq} {vcp vrp}}
+    middle {{tail sa sb} cmp cmq {$locals} vss vdd dp {h2 h3 h4 vnr} dn gn2 gn3 gn4 gp2 gp3 gp4 cmc vcq vcp vcn outn {vrp cmfb} - outp}
+    above {{vss vdd} RBN_1 vcn rng rng_b vcp vcq}
+}]
 
 # risers on metal3: net, x, the bands that they join
 set risers {
     ib    {[left MB0]}        {below gates}
-    tail  {[right M1]}        {below middle}
+    tail  {[right M1a]}       {below middle}
     sa    {[right cmfb_MA2]}  {below middle}
     sb    {[right cmfb_MB1]}  {below middle}
     vcp   {[left MBP]}        {below gates middle above}
     vrp   {[left MBQ]}        {below gates middle}
     vcn   {[left MBS]}        {middle above}
-    cmc   {[gate MNDa]}       {gates middle}
-    hn2   {[left MTn2]}       {gates middle}
-    hn3   {[left MTn3]}       {gates middle}
-    hn4   {[left MTn4]}       {gates middle}
-    hp2   {[left MTp2]}       {gates middle}
-    hp3   {[left MTp3]}       {gates middle}
-    hp4   {[left MTp4]}       {gates middle}
+    cmc   {[gate MND]}        {gates middle}
+    h2    {[left MH2]}        {gates middle}
+    h3    {[left MH3]}        {gates middle}
+    h4    {[left MH4]}        {gates middle}
     dp    {[gate MUn1]}       {gates middle}
     dn    {[gate MUp1]}       {gates middle}
     gn2   {[gate MUn2]}       {gates middle}
@@ -218,29 +242,38 @@ proc fail {message} {
 
 # one cell for each kind of device and gate side, drawn by the kit's generator. A device of nf
 # fingers is placed as nf one-finger cells: the extracted fingers are the same, and the fingers of
-# the input pair can then share one centroid.
+# a pair can then share one centroid. Resistors are drawn upright, their heads toward the bands.
 proc device_cell {kind side} {
     global size cellinfo
     set name ${kind}_$side
     if {[info exists cellinfo($name)]} {return $name}
-    lassign $size($kind) model width length fingers
+    lassign $size($kind) model width length count
     set generator sky130::sky130_fd_pr__$model
-    set parameters [dict merge [${generator}_defaults] [list w [expr {double($width) / $fingers}] l $length nf 1 m 1 \
-        guard 0 topc [expr {$side eq "up"}] botc [expr {$side eq "down"}]]]
+    if {[string match res_* $model]} {
+        set parameters [list w $width l [expr {double($length) / $count}] nx 1 m 1 guard 0]
+        set layers {xhrpoly xpc}
+    } else {
+        set parameters [list w [expr {double($width) / $count}] l $length nf 1 m 1 guard 0 \
+            topc [expr {$side eq "up"}] botc [expr {$side eq "down"}]]
+        set layers [list [dict get {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8_lvt pfetlvt} $model]]
+    }
     cellname create $name
     load $name
-    ${generator}_draw $parameters
-    set gate [dict get {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8_lvt pfetlvt} $model]
-    select top cell
-    select clear
-    select area $gate
+    ${generator}_draw [dict merge [${generator}_defaults] $parameters]
     set bounds {}
-    foreach value [select bbox] {lappend bounds [expr {$value * 0.005}]}
+    foreach layer $layers {
+        select top cell
+        select clear
+        select area $layer
+        foreach value [select bbox] {lappend bounds [expr {$value * 0.005}]}
+    }
     select clear
     set reach [expr {[string match pfet* $model] ? 0.32 : 0.275}]
-    set cellinfo($name) [list $model [expr {double($width) / $fingers}] $length $reach {*}$bounds]
+    set cellinfo($name) [list $model [expr {double($width) / $count}] $length $reach {*}$bounds]
     return $name
 }
+
+proc resistive {kind} {string match res_* [lindex $::size($kind) 0]}
 
 proc kind_of {item} {
     global device
@@ -264,7 +297,9 @@ foreach {row side sections} $rows {
     set rowside($row) $side
     set rowsections($row) $sections
     foreach section $sections {
-        foreach item [lindex $section 2] {device_cell [kind_of $item] $side}
+        foreach item [lindex $section 2] {
+            if {$item ne "gap"} {device_cell [kind_of $item] $side}
+        }
     }
 }
 cellname create gm_cell
@@ -275,7 +310,7 @@ array set placed {}
 foreach {row side sections} $rows {
     foreach section $sections {
         foreach item [lindex $section 2] {
-            if {![string match dummy:* $item]} {incr placed($item)}
+            if {$item ne "gap" && ![string match dummy:* $item]} {incr placed($item)}
         }
     }
 }
@@ -291,14 +326,16 @@ proc row_depth {row side sections} {
     set depth 0
     foreach section $sections {
         foreach item [lindex $section 2] {
-            lassign $::cellinfo([kind_of $item]_$side) model width length reach
-            set depth [expr {max($depth, $reach + $width + 0.13)}]
+            if {$item eq "gap"} continue
+            set kind [kind_of $item]
+            lassign $::cellinfo(${kind}_$side) model width length reach x0 y0 x1 y1 hx0 hy0 hx1 hy1
+            set depth [expr {max($depth, [resistive $kind] ? $hy1 - $hy0 + 0.13 : $reach + $width + 0.13)}]
         }
     }
     return $depth
 }
 
-set rowbands {bias {below gates} lower {middle gates} upper {middle above}}
+set rowbands {bias {ds below gate gates} lower {ds middle gate gates} upper {ds middle gate above}}
 set stack {band below row bias band gates row lower band middle row upper band above}
 set y [expr {$ringwidth + 0.4}]
 foreach {what name} $stack {
@@ -307,6 +344,7 @@ foreach {what name} $stack {
         set index 0
         foreach tracknets [dict get $bands $name] {
             foreach net $tracknets {
+                if {$net eq "-"} {set tapy($name) [grid [expr {$y + $margin + $index * $pitch}]]; continue}
                 if {[info exists tracky($name,$net)]} {fail "$net has two tracks in band $name"}
                 set tracky($name,$net) [grid [expr {$y + $margin + $index * $pitch}]]
             }
@@ -327,7 +365,7 @@ set top $y
 # so that the drain and source stubs stay short
 array set terminal {}
 proc place_row {row} {
-    global rowside rowsections rowinfo cellinfo terminal placements
+    global rowside rowsections rowinfo cellinfo terminal placements device
     set side $rowside($row)
     set line $rowinfo($row)
     foreach section $rowsections($row) {
@@ -335,9 +373,11 @@ proc place_row {row} {
         set index 0
         set lastedge $x0
         foreach item $items {
-            set name [device_cell [kind_of $item] $side]
-            lassign $cellinfo($name) model width length reach gx0 gy0 gx1 gy1
-            set half [expr {$length / 2.0 + 0.29}]
+            if {$item eq "gap"} {incr index; continue}
+            set kind [kind_of $item]
+            set name [device_cell $kind $side]
+            lassign $cellinfo($name) model width length reach gx0 gy0 gx1 gy1 hx0 hy0 hx1 hy1
+            set half [expr {[resistive $kind] ? $width / 2.0 + 0.6 : $length / 2.0 + 0.29}]
             if {$step > 0} {
                 set x [grid [expr {$x0 + $step / 2.0 + $index * $step}]]
             } else {
@@ -345,16 +385,35 @@ proc place_row {row} {
             }
             set lastedge [expr {$x + $half}]
             set originx [grid [expr {$x - ($gx0 + $gx1) / 2.0}]]
-            set originy [grid [expr {$side eq "up" ? $line + $width - $gy1 : $line - $width - $gy0}]]
-            set gatey [grid [expr {$side eq "up" ? $originy + $gy1 + $reach : $originy + $gy0 - $reach}]]
+            if {[resistive $kind]} {
+                # ends of this segment: the even node of the chain faces the shared band
+                set segment [expr {[info exists terminal($item)] ? [llength $terminal($item)] / 3 : 0}]
+                lassign $device($item) kind end0 end1
+                set count [lindex $::size($kind) 3]
+                set nodes [list $end0]
+                for {set k 1} {$k < $count} {incr k} {lappend nodes ${item}_$k}
+                lappend nodes $end1
+                set near [lindex $nodes [expr {$segment + $segment % 2}]]
+                set far [lindex $nodes [expr {$segment + 1 - $segment % 2}]]
+                set originy [grid [expr {$side eq "up" ? $line - $hy0 : $line - $hy1}]]
+                set nearhead [expr {$side eq "up" ? ($hy0 + $gy0) / 2.0 : ($hy1 + $gy1) / 2.0}]
+                set farhead [expr {$side eq "up" ? ($hy1 + $gy1) / 2.0 : ($hy0 + $gy0) / 2.0}]
+                set ends [list [list $x [expr {$originy + $nearhead}] $near ds] [list $x [expr {$originy + $farhead}] $far gate]]
+                set xs [list $x $x $x]
+            } else {
+                set originy [grid [expr {$side eq "up" ? $line + $width - $gy1 : $line - $width - $gy0}]]
+                set gatey [grid [expr {$side eq "up" ? $originy + $gy1 + $reach : $originy + $gy0 - $reach}]]
+                set centre [expr {$originy + ($gy0 + $gy1) / 2.0}]
+                set reachx [expr {$length / 2.0 + 0.145}]
+                lassign [nets_of $item] left gate right
+                set ends [list [list [expr {$x - $reachx}] $centre $left ds] [list $x $gatey $gate gate] \
+                               [list [expr {$x + $reachx}] $centre $right ds]]
+                set xs [list [expr {$x - $reachx}] $x [expr {$x + $reachx}]]
+            }
             box values ${originx}um ${originy}um ${originx}um ${originy}um
             getcell $name child 0 0
-            set centre [expr {$originy + ($gy0 + $gy1) / 2.0}]
-            set reachx [expr {$length / 2.0 + 0.145}]
-            lassign [nets_of $item] left gate right
-            lappend placements [list $row $item $model \
-                [list [expr {$x - $reachx}] $centre $left] [list $x $gatey $gate] [list [expr {$x + $reachx}] $centre $right]]
-            if {![info exists terminal($item)]} {set terminal($item) [list [expr {$x - $reachx}] $x [expr {$x + $reachx}]]}
+            lappend placements [list $row $item $model $x $half $ends]
+            lappend terminal($item) {*}$xs
             incr index
         }
     }
@@ -381,37 +440,38 @@ proc connect {band net x} {
     dict lappend connections "$band $net" $x
 }
 
+proc clash {net x low high} {
+    foreach other $::stubs {
+        lassign $other othernet otherx otherlow otherhigh otherowner
+        if {$othernet ne $net && abs($otherx - $x) < 0.395 && $low < $otherhigh + 0.135 && $otherlow < $high + 0.135} {
+            return $otherowner
+        }
+    }
+    return ""
+}
+
 proc stub {net x y0 y1 owner} {
     global stubs
     set low [expr {min($y0, $y1)}]
     set high [expr {max($y0, $y1)}]
-    foreach other $stubs {
-        lassign $other othernet otherx otherlow otherhigh otherowner
-        if {$othernet ne $net && abs($otherx - $x) < 0.395 && $low < $otherhigh + 0.135 && $otherlow < $high + 0.135} {
-            fail [format "stubs of %s (%s) and %s (%s) meet at x %.3f, y %.3f to %.3f" $net $owner $othernet $otherowner $x $low $high]
-        }
+    if {[set other [clash $net $x $low $high]] ne ""} {
+        fail [format "a stub of %s (%s) meets %s at x %.3f, y %.3f to %.3f" $net $owner $other $x $low $high]
     }
     lappend stubs [list $net $x $low $high $owner]
     rect metal1 [expr {$x - 0.13}] $low [expr {$x + 0.13}] $high
 }
 
 foreach placement $placements {
-    lassign $placement row item model leftend gateend rightend
-    lassign [dict get $rowbands $row] dsband gateband
-    foreach end [list $leftend $rightend] band [list $dsband $dsband] {
-        lassign $end x y net
+    lassign $placement row item model centre half ends
+    foreach end $ends {
+        lassign $end x y net facing
+        set band [dict get $rowbands $row $facing]
         set track [track_of $band $net]
         set beyond [expr {$track > $y ? 0.16 : -0.16}]
         stub $net $x $y [expr {$track + $beyond}] $item
         rect via1 [expr {$x - 0.13}] [expr {$track - 0.13}] [expr {$x + 0.13}] [expr {$track + 0.13}]
         connect $band $net $x
     }
-    lassign $gateend x y net
-    set track [track_of $gateband $net]
-    set beyond [expr {$track > $y ? 0.16 : -0.16}]
-    stub $net $x $y [expr {$track + $beyond}] $item
-    rect via1 [expr {$x - 0.13}] [expr {$track - 0.13}] [expr {$x + 0.13}] [expr {$track + 0.13}]
-    connect $gateband $net $x
 }
 
 # risers on metal3, with a via2 on each track that they join
@@ -453,13 +513,20 @@ proc ring {diffusion contact x0 y0 x1 y1} {
     tapbar $diffusion $contact [expr {$x1 - $w}] $y0 $x1 $y1
 }
 
-# a power track meets its ring through mcon, metal1 and via1
-proc tie {band net x} {
+# a power track meets its ring through mcon, metal1 and via1, on the first side with room
+proc tie {band net sides} {
     set y [track_of $band $net]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    connect $band $net $x
+    foreach x $sides {
+        if {[clash $net $x [expr {$y - 0.17}] [expr {$y + 0.17}]] eq ""} {
+            lappend ::stubs [list $net $x [expr {$y - 0.17}] [expr {$y + 0.17}] tie]
+            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            connect $band $net $x
+            return
+        }
+    }
+    fail "no room to tie $net to its ring in band $band"
 }
 
 # extents of the nmos devices beside the n-well and of the pmos devices in it
@@ -468,11 +535,10 @@ set nright 0
 set pmin 1e9
 set pmax 0
 foreach placement $placements {
-    lassign $placement row item model leftend gateend rightend
-    set half [expr {[lindex $rightend 0] - [lindex $gateend 0] + 0.145}]
-    set right [expr {[lindex $gateend 0] + $half}]
+    lassign $placement row item model centre half
+    set right [expr {$centre + $half}]
     if {[string match pfet* $model]} {
-        set pmin [expr {min($pmin, [lindex $gateend 0] - $half)}]
+        set pmin [expr {min($pmin, $centre - $half)}]
         set pmax [expr {max($pmax, $right)}]
     } else {
         set nright [expr {max($nright, $right)}]
@@ -490,24 +556,23 @@ if {$px0 - 0.2 < $nmax + 0.34} {fail "the n-well at x $px0 meets the nmos device
 
 ring psubdiff psubdiffcont 0 0 $width $height
 
-# Substrate tap bars across the gate band and over the upper row keep every nmos device within
-# 15 um of a tap (LU.2).
-set upper 0
-foreach placement $placements {
-    lassign $placement row item model leftend gateend
-    if {$row eq "upper" && [string match nfet* $model]} {set upper [expr {max($upper, [lindex $gateend 1])}]}
+# Tap bars in the gate band and on the middle band's free track keep every device within 15 um of
+# a tap (LU.2, LU.3): substrate taps beside the n-well, well taps in it.
+set ys [lmap key [array names tracky gates,*] {set tracky($key)}]
+set tapy(gates) [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+foreach band {gates middle} {
+    set y0 [grid [expr {$tapy($band) - $ringwidth / 2.0}]]
+    set y1 [grid [expr {$tapy($band) + $ringwidth / 2.0}]]
+    tapbar psubdiff psubdiffcont 0 $y0 [expr {$px0 - 0.8}] $y1
+    if {$band eq "middle"} {tapbar nsubdiff nsubdiffcont $px0 $y0 $px1 $y1}
 }
-tapbar psubdiff psubdiffcont 0 [grid [expr {$upper + 0.6}]] [expr {$px0 - 0.8}] [grid [expr {$upper + 0.6 + $ringwidth}]]
-set bary [expr {([tcl::mathfunc::min {*}[lmap key [array names tracky gates,*] {set tracky($key)}]] + \
-                 [tcl::mathfunc::max {*}[lmap key [array names tracky gates,*] {set tracky($key)}]]) / 2.0}]
-tapbar psubdiff psubdiffcont 0 [grid [expr {$bary - $ringwidth / 2.0}]] [expr {$px0 - 0.8}] [grid [expr {$bary + $ringwidth / 2.0}]]
 ring nsubdiff nsubdiffcont $px0 $py0 $px1 $py1
 rect nwell [expr {$px0 - 0.2}] [expr {$py0 - 0.2}] [expr {$px1 + 0.2}] [expr {$py1 + 0.2}]
 
 foreach key [dict keys $connections] {
     lassign $key band net
-    if {$net eq "vss"} {tie $band vss [expr {$ringwidth / 2.0}]}
-    if {$net eq "vdd"} {tie $band vdd [expr {$px0 + $ringwidth / 2.0}]}
+    if {$net eq "vss"} {tie $band vss [list [expr {$ringwidth / 2.0}] [expr {$width - $ringwidth / 2.0}]]}
+    if {$net eq "vdd"} {tie $band vdd [list [expr {$px0 + $ringwidth / 2.0}] [expr {$px1 - $ringwidth / 2.0}]]}
 }
 
 # tracks on metal2; nets that share a track must not meet
