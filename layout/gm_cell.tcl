@@ -121,25 +121,25 @@ set mirrorrow {MUn4 MUp3 MUn2 MUp1 MDp MDn MUn1 MUp2 MUn3 MUp4}
 set cascoderow {}
 foreach name $mirrorrow {lappend cascoderow [string map {MU MK MD MDC} $name]}
 
-# sink columns: each sink beside its resistor, its cascode above it
+# sink columns: each sink beside its resistor, its cascode above it. The four sinks of a unit
+# stand n p p n, so that both sides share one centroid and the unit's gate node stays short; the
+# first unit stands around the cmc diode. A unit's gate switches stand in the gaps between its
+# cascodes.
 set sinkrow {}
 set sinkcascoderow {}
-foreach {side order} {n {4 3 2 1} - {} p {1 2 3 4}} {
-    if {$side eq "-"} {
-        lappend sinkrow MND RND
-        lappend sinkcascoderow MNDC gap
-        continue
-    }
-    foreach k $order {
-        foreach half {a b} {
-            lappend sinkrow MQ$side$k$half RQ$side$k$half
-            lappend sinkcascoderow MR$side$k$half gap
+foreach {k members} {4 {n4a p4a p4b n4b} 2 {n2a p2a p2b n2b} 1 {n1a p1a diode p1b n1b} 3 {n3a p3a p3b n3b}} {
+    set switches [expr {$k > 1 ? [list gap MH$k MF$k gap] : {gap gap gap gap gap}}]
+    foreach member $members slot $switches {
+        if {$member eq "diode"} {
+            lappend sinkrow MND RND
+            lappend sinkcascoderow MNDC $slot
+        } else {
+            lappend sinkrow MQ$member RQ$member
+            lappend sinkcascoderow MR$member $slot
         }
     }
 }
 
-set sinkswitches {}
-for {set k 2} {$k <= 4} {incr k} {lappend sinkswitches MH$k MF$k}
 set rangeswitches {}
 foreach side {n p} {
     foreach k {2 3 4} {lappend rangeswitches MS$side$k MO$side$k}
@@ -156,16 +156,16 @@ set rows {
         {1.0 1.5 {dummy:sink $sinkrow dummy:sink}}
         {56.5 0 {dummy:pair M1a M2a M2b M1b dummy:pair}}
         {86.5 0 {dummy:sense cmfb_MA1 cmfb_MA2 cmfb_MB2 cmfb_MB1 dummy:sense}}
-        {109.0 0 {$rangeswitches}}
-        {127.0 1.56 {dummy:mirror $mirrorrow dummy:mirror}}
-        {146.5 0 {MBP MBQ MBS}}
-        {154.5 0 {cmfb_MPQ cmfb_MPD cmfb_MPM}}
+        {109.0 0 {cmfb_MPQ cmfb_MPD cmfb_MPM}}
+        {115.5 0 {$rangeswitches}}
+        {133.5 1.56 {dummy:mirror $mirrorrow dummy:mirror}}
+        {153.0 0 {MBP MBQ MBS}}
     }
     upper up {
         {1.0 1.5 {dummy:sinkcascode $sinkcascoderow dummy:sinkcascode}}
         {76.0 0 {MBN RBN RBN}}
-        {86.5 0 {$sinkswitches MCSX MSXn2 MSXn3 MSXn4 MSXp2 MSXp3 MSXp4}}
-        {127.0 1.56 {dummy:cascode $cascoderow dummy:cascode}}
+        {86.5 0 {MCSX MSXn2 MSXn3 MSXn4 MSXp2 MSXp3 MSXp4}}
+        {133.5 1.56 {dummy:cascode $cascoderow dummy:cascode}}
     }
 }
 
@@ -183,8 +183,8 @@ foreach side {n p} {
 lappend locals nb nr an ap
 set bands [subst {
     below {vss ib tail vcp vrp sa sb}
-    gates {ib {cmc vdd} {inp outp dp} {vcm gn2} {inn outn dn} vss {h2 gn3} {h3 gn4} {h4 gp2} gp3 gp4 {rng cmp} {rng_b cmq} {vcp vrp}}
-    middle {{tail sa sb} cmp cmq {$locals} vss vdd dp {h2 h3 h4 vnr} dn gn2 gn3 gn4 gp2 gp3 gp4 cmc vcq vcp vcn outn {vrp cmfb} - outp}
+    gates {ib {cmc vdd} {inp outp dp} {vcm gn2} {inn outn dn} vss {h2 h3 h4 gn3} gn4 gp2 gp3 gp4 {rng cmp} {vcp vrp} {rng_b cmq}}
+    middle {{tail sa sb} cmp {$locals} cmq vss vdd dp {h2 h3 h4 vnr} dn gn2 gn3 gn4 gp2 gp3 gp4 cmc vcq vcp vcn outn {vrp cmfb} - outp}
     above {{vss vdd} RBN_1 vcn rng rng_b vcp vcq}
 }]
 
