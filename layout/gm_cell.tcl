@@ -169,10 +169,9 @@ set rows {
     }
 }
 
-# bands of horizontal tracks between the rows, bottom to top; nets in braces share a track, and
-# a dash is a track left free for a tap bar.
-# Where two rows face one band, the lower row's nets take the lower tracks. A quiet track lies
-# between the two sides of each differential pair of nets.
+# bands of horizontal tracks between the rows, bottom to top. Nets in braces share a track, and a
+# dash is a track kept free for a tap bar. Where two rows face one band, the lower row's nets take
+# the lower tracks, and a quiet track lies between the two sides of each differential pair of nets.
 set locals {}
 foreach side {n p} {
     for {set k 1} {$k <= 4} {incr k} {
