@@ -61,7 +61,7 @@ sheet.fet("MCO", "pfet_01v8_lvt", "vcq", "rng", "vdd", "vdd", 1.7, 0.35, 1)
 
 # sinks: two devices of 20 uA each a unit, switched with the mirror units
 # L 0.5 keeps the gate load on cmc low: in the high range cmc drives all 16. Their channel and
-# flicker noise were 40% of the filter's, so each has 3.5 kOhm of poly under it (gm R about 0.9),
+# flicker noise were 40% of the filter's, so each has 1.4 kOhm of poly under it (gm R about 0.35),
 # and the cmc diode the same, which keeps the copy 1:1.
 for side, out in (("n", "outn"), ("p", "outp")):
     for k in range(1, 5):
@@ -69,8 +69,8 @@ for side, out in (("n", "outn"), ("p", "outp")):
         for half in "ab":
             sheet.fet(f"MQ{side}{k}{half}", "nfet_01v8", f"e{side}{k}{half}", gate, f"r{side}{k}{half}", "vss", 5, 0.5, 1,
                       "sink unit = cmc diode; small gates for the cmc pole" if k == 1 and half == "a" else "")
-            sheet.res(f"RQ{side}{k}{half}", f"r{side}{k}{half}", "vss", 0.69, 5.45,
-                      "degeneration, 70 mV at ib = 10 uA" if k == 1 and half == "a" else "")
+            sheet.res(f"RQ{side}{k}{half}", f"r{side}{k}{half}", "vss", 0.69, 1,
+                      "degeneration, 28 mV at ib = 10 uA" if k == 1 and half == "a" else "")
             sheet.fet(f"MR{side}{k}{half}", "nfet_01v8", out, "vcn", f"e{side}{k}{half}", "vss", 6, 0.5, 1,
                       "cascode, as the diode's" if k == 1 and half == "a" else "")
 
@@ -86,7 +86,7 @@ for k in range(2, 5):
 # follow the 4:1 mirror. It takes the CMFB's 20 uA, and a sink unit of two devices copies it twice.
 # A diode of two half-width devices copied 8% off at ff, which moved the output common mode 37 mV.
 sheet.fet("MND", "nfet_01v8", "nb", "cmc", "nr", "vss", 5, 0.5, 1, "as one sink device")
-sheet.res("RND", "nr", "vss", 0.69, 5.45)
+sheet.res("RND", "nr", "vss", 0.69, 1)
 sheet.fet("MNDC", "nfet_01v8", "cmc", "vcn", "nb", "vss", 6, 0.5, 1)
 
 # cascode bias replicas, 5 uA each
@@ -97,7 +97,7 @@ sheet.fet("MBP", "pfet_01v8_lvt", "vcp", "vcp", "vdd", "vdd", 1, 2, 1, "weak dio
 sheet.fet("MBQ", "pfet_01v8_lvt", "vrp", "vrp", "vdd", "vdd", 2, 1, 1)
 sheet.fet("MBS", "pfet_01v8_lvt", "vcn", "vrp", "vdd", "vdd", 2, 1, 1)
 sheet.fet("MBN", "nfet_01v8", "vcn", "vcn", "vnr", "vss", 1, 4, 1, "weak diode: vcn leaves 0.3 V across the sinks")
-sheet.res("RBN", "vnr", "vss", 0.69, 27.7, "3.5 sink resistors at 5 uA: vcn follows their drop over codes")
+sheet.res("RBN", "vnr", "vss", 0.69, 8.45, "3.5 sink resistors at 5 uA: vcn follows their drop over codes")
 
 # wire estimates
 loads = {"inp": "4f", "inn": "4f", "outp": "8f", "outn": "8f", "dp": "8f", "dn": "8f", "cmc": "8f", "ib": "3f",
