@@ -15,13 +15,13 @@ array set size {
     nswitch      {nfet_01v8_lvt    1.7  0.35 1}
     sink         {nfet_01v8        5    0.5  1}
     sinkcascode  {nfet_01v8        6    0.5  1}
-    degeneration {res_high_po_0p69 0.69 5.45 1}
+    degeneration {res_high_po_0p69 0.69 1    1}
     sinkswitch   {nfet_01v8_lvt    1.68 0.15 1}
     sinkoff      {nfet_01v8_lvt    0.84 0.15 1}
     vcpdiode     {pfet_01v8_lvt    1    2    1}
     vrpdiode     {pfet_01v8_lvt    2    1    1}
     vcndiode     {nfet_01v8        1    4    1}
-    vcnresistor  {res_high_po_0p69 0.69 27.7 2}
+    vcnresistor  {res_high_po_0p69 0.69 8.45 1}
     load         {pfet_01v8_lvt    4    1    1}
 }
 
@@ -163,7 +163,7 @@ set rows {
     }
     upper up {
         {1.0 1.5 {dummy:sinkcascode $sinkcascoderow dummy:sinkcascode}}
-        {76.0 0 {MBN RBN RBN}}
+        {76.0 0 {MBN RBN}}
         {86.5 0 {MCSX MSXn2 MSXn3 MSXn4 MSXp2 MSXp3 MSXp4}}
         {133.5 1.56 {dummy:cascode $cascoderow dummy:cascode}}
     }
@@ -184,7 +184,7 @@ set bands [subst {
     below {vss ib tail vcp vrp sa sb}
     gates {ib {cmc vdd} {inp outp dp} {vcm gn2} {inn outn dn} vss {h2 h3 h4 gn3} gn4 gp2 gp3 gp4 {rng cmp} {vcp vrp} {rng_b cmq}}
     middle {{tail sa sb} cmp {$locals} cmq vss vdd dp {h2 h3 h4 vnr} dn gn2 gn3 gn4 gp2 gp3 gp4 cmc vcq vcp vcn outn {vrp cmfb} - outp}
-    above {{vss vdd} RBN_1 vcn rng rng_b vcp vcq}
+    above {{vss vdd} vcn rng rng_b vcp vcq}
 }]
 
 # risers on metal3: net, x, the bands that they join
