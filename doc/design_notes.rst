@@ -146,19 +146,31 @@ from dp and dn removed that point, but its replica, a seventh of a unit by width
 of the unit current as the code moved, and the output common mode sat 100 to 200 mV low. It was
 not kept.
 
-Attempt 3, kept: the sinks stay on cmc as in the first cut, and each sink device and the cmc diode
-get a res_high_po resistor of 3.5 kOhm under their source (gm R about 0.9, 70 mV at ib = 10 uA).
-That halves their channel noise and cuts their flicker about fourfold, and the copy stays 1:1
-because the diode is degenerated the same way. The cascode bias vcn follows the drop through a
-14 kOhm resistor under its diode. The sink-gate switches of units 2 to 4 are shared by both sides,
-which made their channel noise common mode. At ss and 125 C they had given 18% of the noise power.
-The capacitors and the OTA current are twice the first cut's (C1 = 7.7 pF, C2 = 11.3 pF plus the
-4 pF sampler, an 80 uA tail). The noise bench then gives 214, 209 and 222 uVrms at tt, ss and ff,
-each at 125 C (``signoff sim signoff/nepta.toml noise --corner tt,ss,ff``, schematic), and the power
-bench 2.67 mW at tt. The input pairs are now 54% of the noise power.
+Attempt 3 kept the sinks on cmc as in the first cut, and gave each sink device and the cmc diode a
+res_high_po resistor of 3.5 kOhm under its source (gm R about 0.9). That halves their channel
+noise and cuts their flicker about fourfold, and the copy stays exact because the diode is
+degenerated the same way. The cascode bias vcn follows the drop through a resistor of 3.5 sink
+resistors under its diode. The sink-gate switches of units 2 to 4 are shared by both sides, which
+made their channel noise common mode. At ss and 125 C they had given 18% of the noise power. The
+capacitors and the OTA current are twice the first cut's (C1 = 7.7 pF, C2 = 11.3 pF plus the 4 pF
+sampler, an 80 uA tail). The noise fell to 214, 209 and 222 uVrms at tt, ss and ff at 125 C, and
+the power bench gave 2.67 mW at tt. But the common-mode loop at X, high range, code 15, fell to
+43 degrees at ss and -40 C (``cmfb`` bench, schematic), against 72.5 in the first cut. The sinks'
+output resistance had grown so much that the tails' took over. With every CMFB at X open, G2,
+whose inputs and outputs are both on X, then closes a positive common-mode path through its tail,
+and the broken loop starts at 180 degrees. A bypass of vcn and tails of L = 4 did not move the
+margin. Halving the resistors gave 51 degrees and 228 uVrms (ff, 125 C).
 
-The first cmc diode of this attempt was two devices of half a sink device's width. It copied 8%
-off at ff, and the output common mode sat 37 mV low at code 0 and 125 C. The diode is now one sink
+Attempt 4, kept: 1.4 kOhm (gm R about 0.35, 28 mV at ib = 10 uA). The loop at X, high range, code
+15 then has 55 degrees at ss and -40 C and 65 to 74 degrees at the other corner ends, and the
+noise bench gives 227, 229 and 231 uVrms at tt, ss and ff at 125 C (``signoff sim
+signoff/nepta.toml noise --corner tt,ss,ff``, schematic). That meets the limit of 250 with 19 uV
+to spare, short of the 225 that would leave room for the extraction. The input pairs are now about
+half the noise power, so a further step needs more capacitance and current, and the power bench
+already reads 2.67 mW of the 3 mW allowed.
+
+The first cmc diode of attempt 3 was two devices of half a sink device's width. It copied 8% off
+at ff, and the output common mode sat 37 mV low at code 0 and 125 C. The diode is now one sink
 device, so every unit is an exact count of two.
 
 Trim decoder glitch on a live range switch
