@@ -78,9 +78,9 @@ for side, out in (("n", "outn"), ("p", "outp")):
 # Switches a side apart put their channel noise on the sinks differentially: 18% of the noise at
 # ss and 125 C. Shared, it is common mode and cancels.
 for k in range(2, 5):
-    sheet.fet(f"MT{k}", "nfet_01v8_lvt", f"h{k}", "rng", "cmc", "vss", 1.68, 0.15, 1,
+    sheet.fet(f"MH{k}", "nfet_01v8_lvt", f"h{k}", "rng", "cmc", "vss", 1.68, 0.15, 1,
               "lvt: cmc near 0.9 V at ss -40 C; four gates" if k == 2 else "")
-    sheet.fet(f"MF{k}", "nfet_01v8_lvt", f"h{k}", "rng_b", "vss", "vss", 0.84, 0.15, 1)
+    sheet.fet(f"MHF{k}", "nfet_01v8_lvt", f"h{k}", "rng_b", "vss", "vss", 0.84, 0.15, 1)
 
 # cmc diode: one sink device with its resistor and cascode, fixed in both ranges so that the sinks
 # follow the 4:1 mirror. It takes the CMFB's 20 uA, and a sink unit of two devices copies it twice.
