@@ -10,8 +10,8 @@ from pathlib import Path
 
 from nepta import raw, sampler
 
-# the last of the two microseconds of clocking in sampler.sp, and the tone's differential peak
-WINDOW = (1.5e-6, 2.5e-6)
+# the last microsecond of clocking in sampler.sp, short of the record's end, and the tone's differential peak
+WINDOW = (1.5e-6, 2.49e-6)
 TONES = {0: ("lo", 1e6), 1: ("hi", 4e6)}
 AMPLITUDE = 0.05
 # what the run simulates and measures, for the commit in the record's header
