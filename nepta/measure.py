@@ -173,18 +173,25 @@ def loop_gain(voltage_ratio, current_ratio):
 
 
 def _loop_levels(freq, loop):
-    """Frequency, loop gain in dB and phase in degrees, the phase taken relative to the multiple of
-    360 degrees nearest its start (a negative-feedback loop, T = -return/injected, starts near 0)."""
+    """Frequency, loop gain in dB, phase in degrees and whether the loop starts near 180 degrees.
+
+    A negative-feedback loop, T = -return/injected, starts near 0 degrees, and its phase is taken
+    relative to the multiple of 360 nearest its start. A loop that starts near 180 degrees is one
+    whose broken path is unstable by itself (a right-half-plane pole), which the common-mode loop
+    at X is: with every CMFB of the node open, G2, whose inputs and outputs both sit on X, feeds
+    its common mode back through its tail. Its phase is then taken from -180 degrees, so that the
+    margin at a crossing is the phase that the loop has gained by then. A loop that feeds back
+    positively, with its poles in the left half-plane, loses phase from there and reads a negative
+    margin.
+    """
     freq, loop = _frequency_response(freq, loop)
     level_db = magnitude_db(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
     phase -= 360 * np.round(phase[0] / 360)
-    # A loop that starts near 180 degrees feeds back positively at low frequency, where no margin
-    # read from its crossings means anything.
-    if abs(phase[0]) > 90:
-        raise MeasureError(f"loop gain starts at {phase[0]:.1f} degrees at {freq[0]:.4g} Hz, "
-                           "so it is no negative-feedback loop there")
-    return freq, level_db, phase
+    unstable_open = abs(phase[0]) > 90
+    if unstable_open:
+        phase -= 360 if phase[0] > 0 else 0
+    return freq, level_db, phase, unstable_open
 
 
 def _crossings(values, level):
@@ -205,7 +212,7 @@ def _log_between(freq, indices, fractions):
 
 def phase_margins(freq, loop):
     """(frequency, phase margin in degrees) at every unity crossing of the loop gain, up or down."""
-    freq, level_db, phase = _loop_levels(freq, loop)
+    freq, level_db, phase, _ = _loop_levels(freq, loop)
     if level_db[0] <= 0:
         raise MeasureError(f"loop gain is below unity at the first point ({freq[0]:.4g} Hz)")
     indices, fractions = _crossings(level_db, 0.0)
@@ -223,14 +230,20 @@ def phase_margin(freq, loop):
 
 def gain_margins(freq, loop):
     """(frequency, gain margin in dB) wherever the phase crosses -180 degrees (or another odd multiple
-    of 180) relative to its start. Empty where it never does within the sweep."""
-    freq, level_db, phase = _loop_levels(freq, loop)
+    of 180) relative to its start. Empty where it never does within the sweep. A loop that starts
+    near 180 degrees is counted only above its first unity crossing, since below it the phase
+    leaves -180 degrees with the gain above unity by construction."""
+    freq, level_db, phase, unstable_open = _loop_levels(freq, loop)
+    start = 0.0
+    if unstable_open:
+        indices, fractions = _crossings(level_db, 0.0)
+        start = _log_between(freq, indices, fractions)[0] if indices.size else np.inf
     found = []
     lowest, highest = np.floor((phase.min() - 180) / 360), np.ceil((phase.max() - 180) / 360)
     for turn in np.arange(lowest, highest + 1):
         indices, fractions = _crossings(phase, 180 + 360 * turn)
         found += zip(_log_between(freq, indices, fractions).tolist(), (-_between(level_db, indices, fractions)).tolist())
-    return sorted(found)
+    return sorted(crossing for crossing in found if crossing[0] > start)
 
 
 def gain_margin(freq, loop):

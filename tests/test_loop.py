@@ -150,12 +150,26 @@ def test_phase_taken_from_its_start():
     assert phase_margin(FREQ, turned) == pytest.approx(phase_margin(FREQ, loop))
 
 
-def test_positive_feedback_at_low_frequency_fails():
-    inverted = -three_pole_loop(FREQ, 4, 1e6)
-    with pytest.raises(MeasureError, match="no negative-feedback loop"):
-        phase_margin(FREQ, inverted)
-    with pytest.raises(MeasureError, match="no negative-feedback loop"):
-        gain_margin(FREQ, inverted)
+def test_positive_feedback_reads_a_negative_margin():
+    # -4 / (1 + s/p)^3 loses phase from -180 degrees: at its crossing, sqrt(4^(2/3) - 1) p, it has
+    # lost 3 atan(1.2328) = 152.86 degrees, so the margin is that much below zero.
+    margin, crossing = phase_margin(FREQ, -three_pole_loop(FREQ, 4, 1e6))
+    assert crossing == pytest.approx(np.sqrt(4 ** (2 / 3) - 1) * 1e6, rel=1e-3)
+    assert margin == pytest.approx(-152.86, abs=0.1)
+
+
+def test_loop_with_an_unstable_open_path():
+    # -100 / ((1 - s/p1)(1 + s/p2)), p1 = 10 kHz, p2 = 10 MHz: it starts at 180 degrees, gains
+    # atan(f/p1) and loses atan(f/p2). It crosses unity where 100 = |1 - jf/p1| |1 + jf/p2|.
+    loop = -100 / ((1 - 1j * FREQ / 1e4) * (1 + 1j * FREQ / 1e7))
+    crossing = brentq(lambda f: np.hypot(1, f / 1e4) * np.hypot(1, f / 1e7) - 100, 1e4, 1e8)
+    expected = np.degrees(np.arctan(crossing / 1e4) - np.arctan(crossing / 1e7))
+    margin, found = phase_margin(FREQ, loop)
+    assert found == pytest.approx(crossing, rel=1e-3)
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert 70 < margin < 90
+    # The same loop's phase with its sign turned: a lead read as a lag would give 180 - margin.
+    assert phase_margin(FREQ, np.conj(loop))[0] == pytest.approx(-expected, abs=0.2)
 
 
 def test_two_pole_loop_has_no_gain_margin_crossing():
