@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was read twice by reviewers who had no part in it, and nothing was simulated for either
-reading. The first reading gave DR-1 to DR-9, the second DR-10 to DR-13. Each row gives the failing
+reading. The first reading gave DR-1 to DR-9, the second DR-10 to DR-13. A third reading, of the
+first cut's netlists, benches, design notes, function waveforms and sign-off run, gave DR-14 to
+DR-20. Each row gives the failing
 case, its severity, the fix or the reason for none, and the bench, row or test that covers it. A
 fault that is not built yet is listed in ``signoff/pending``.
 
@@ -57,8 +59,8 @@ fault that is not built yet is listed in ``signoff/pending``.
    * - DR-8
      - The sampler's charge leaves C2 at every hold phase.
      - high
-     - The rows keep the sampler in track. C2's MIM part equals the 4 pF load.
-     - a clocked-sampler run, not built yet (pending)
+     - The rows keep the sampler in track. C2's MIM part is 11.3 pF against the 4 pF load.
+     - ``make sampler`` (DR-17)
    * - DR-9
      - Start-up criterion, CMFB bias, mirror pole and CI time.
      - low
@@ -90,6 +92,53 @@ fault that is not built yet is listed in ``signoff/pending``.
      - The rows that the specification sets on the extracted core sit in a configuration of
        schematics, so a layout that adds load on cmc would pass.
      - high
-     - The drawn gm_cell gets a configuration of kind analog that runs the cutoff and cmfb benches
-       on the biquad with all four gm_cells extracted, at the locked rows' limits and conditions.
-     - not built yet (pending)
+     - gm_cell has its layout key in the filter's configuration, so every row of the filter runs
+       on the biquad with all four gm_cells as Magic extracts them, and every bench prints which
+       gm_cell netlist it ran. The drawn cell has its own configuration of kind analog with the
+       CMFB row of one cell.
+     - every row of signoff/nepta.toml; signoff/gm_cell.toml (DRC, LVS, cmfb_pm_cell)
+   * - DR-14
+     - The function figure passes with a range pin that never switches or with trim_lo and
+       trim_hi swapped.
+     - high
+     - The function bench holds each range's gain at its passband edge in the same run.
+     - row function_passband
+   * - DR-15
+     - The headroom deck reads one half of G1 at a quiescent point with 35 mV of DC input.
+     - high
+     - The bench reads every signal-path device of the four cells, both halves, over a tone at the
+       THD rows' swings, at ss and at ff.
+     - row headroom
+   * - DR-16
+     - Rows with samples run at the typical corner alone, so DC gain and THD were never judged at
+       ss and ff.
+     - high
+     - The locked limits pair each such row with a twin at ss and ff.
+     - rows cutoff_lo_corners, cutoff_hi_corners, dc_gain_lo_corners, dc_gain_hi_corners,
+       thd_corners
+   * - DR-17
+     - Half of C2 is the sampler's ideal 4 pF, which leaves C2 in every hold phase.
+     - high
+     - The fixture's sampler is kit devices (an lvt transmission gate and a 4 pF MIM a side), so
+       the load follows the cap corner. C2's MIM part grew to 11.3 pF with the noise change, so
+       the sampler is 26% of C2 rather than half. The clocked run is recorded in
+       ``doc/sampler_run.csv``.
+     - ``make sampler``; every row, through the fixture
+   * - DR-18
+     - The cmfb bench built its own copy of gm_cell from the leaves, and the fixture included the
+       schematic gm_cell, so extracted rows would still simulate the schematic.
+     - high
+     - gm_cell has a pin of its own for the CMFB's output, which the biquad joins to cmc. The cmfb
+       bench breaks the loop there, outside the cell, and no bench includes gm_cell itself.
+     - rows cmfb_pm and cmfb_pm_cell; the gm_cell netlist line in each bench's log
+   * - DR-19
+     - The cmfb bench read the phase margin at the first unity crossing only.
+     - medium
+     - Every crossing is read, the worst is kept, and the gain margin is printed.
+     - row cmfb_pm; tests of the loop measurement
+   * - DR-20
+     - The low range's response flattens near -58 dB between 250 and 500 MHz, and no row judges
+       it.
+     - low
+     - The datasheet is to plot the response to 1 GHz and state the floor.
+     - not built yet (the datasheet, in signoff/pending)
