@@ -10,11 +10,12 @@ integrates X onto Y, and G4 feeds Y back to X. With all four equal,
    H(s) = \frac{G^2}{s^2 C_1 C_2 + s C_2 G + G^2}, \qquad
    \omega_0 = \frac{G}{\sqrt{C_1 C_2}}, \qquad Q = \sqrt{C_1 / C_2}.
 
-C1 is a 3.9 pF MIM capacitor a side. C2 is the same MIM capacitor plus the 4 pF a side of the ADC's
-sampling stage, so Q is about 0.71 and the -3 dB frequency equals f0. The cutoff is set by G, and G
-by the bias current, which the trim code scales.
+C1 is a 7.7 pF MIM capacitor a side. C2 is an 11.3 pF MIM capacitor plus the 4 pF a side of the
+ADC's sampling stage, so Q is about 0.71 and the -3 dB frequency equals f0. The cutoff is set by G,
+and G by the bias current, which the trim code scales. The capacitors are twice what the plan
+budgeted, with twice the current, because the input noise power falls as 1/C at a fixed cutoff.
 
-Each capacitor sits under a 350 Ohm poly resistor. The OTA's mirror pole lags each integrator by
+Each capacitor sits under a poly resistor (175 Ohm under C1, 120 Ohm under C2, a 1.3 ns zero). The OTA's mirror pole lags each integrator by
 about 7 degrees at 20 MHz, which raises Q, and the zero of the resistor and the capacitor gives
 that phase back. Without it the high range's cutoff was 18% above four times the low range's, and
 the high range trimmed four codes lower.
@@ -54,13 +55,16 @@ Transconductor
 --------------
 
 Each transconductor (``gm_cell``) is a current-mirror OTA, ``ota_cm``, with its own common-mode
-feedback, ``cmfb_dda``. An lvt NMOS pair (W = 9 um, L = 2.25 um, 20 uA each at code 7.5) feeds two
-PMOS diodes, and each diode drives an output mirror of four unit devices, so G = M gm1 with M = 4.
+feedback, ``cmfb_dda``. An lvt NMOS pair (two devices of W = 9 um, L = 2.25 um a side, 40 uA a
+side at code 7.5) feeds two PMOS diodes, and each diode drives an output mirror of four unit devices, so G = M gm1 with M = 4.
 In the low range three units of each mirror have their gates switched from the diode to vdd, and
 their cascodes are switched off with them, so M = 1 and one tail current serves both ranges. The
 output sinks are four units as well and switch with the mirror units. Their gate, cmc, is driven
 by a fixed cascoded diode that takes the CMFB's current, so the sinks follow the 4:1 change of the
-mirror.
+mirror. Each sink unit is two devices of the diode's size, and every sink device and the diode
+have 1.4 kOhm of poly under their sources. That degeneration cuts the sinks' channel and flicker
+noise while the copy stays exact. The sink gates of units 2 to 4 are switched by one switch a unit
+for both sides, so the switches' own noise is common mode.
 
 The diodes are cascoded like the mirror units (a wide-swing diode), so that a diode and a unit see
 the same drain voltage. The cascodes are long (L = 0.7 um), which holds the copy within 2% at ff and
@@ -69,7 +73,8 @@ the current density of the active units the same in both ranges. Every current r
 identical single-finger devices, because the kit's multi-finger models do not scale by nf.
 
 The CMFB is a differential-difference pair: outp against vcm and outn against vcm, each pair with a
-20 uA tail from the OTA's bias diode. The sense currents sum in a PMOS diode whose copy flows into the
+20 uA tail from the OTA's bias diode. Its output has a pin of its own (cmfb), which the biquad
+joins to the cell's cmc, so a bench can break the loop outside the cell. The sense currents sum in a PMOS diode whose copy flows into the
 cmc diode. The vcm sides drain into a dummy diode of the same size, so that both devices of a pair
 see the same drain voltage and the pair adds no offset of its own. Node X carries the CMFBs of G1, G2 and G4, and its loop has three times the gain of one
 cell's, so the loop is judged per node.
