@@ -173,6 +173,39 @@ The first cmc diode of attempt 3 was two devices of half a sink device's width. 
 at ff, and the output common mode sat 37 mV low at code 0 and 125 C. The diode is now one sink
 device, so every unit is an exact count of two.
 
+Layout of gm_cell
+-----------------
+
+The faults below were met while drawing gm_cell (``layout/gm_cell.tcl``), and each was found by
+Magic's or KLayout's DRC, by LVS or by the cmfb_cell bench on the extracted cell.
+
+The first LVS run found every port shorted to the substrate and 187 devices for 158 placed. The
+script measured each generator cell with ``select area``, which only selects inside the box, so
+every device stood on a wrong reference and the outer ring's tap crossed the PMOS cascodes. The
+script now selects the top cell before it measures.
+
+The NMOS rows of the sinks, the input pair and the sense pair sat up to 18 um from the outer
+substrate ring, past the 15 um of latch-up rule LU.2, and the 24 um mirror cascodes of the noise
+sizes broke LU.3 the same way. Tap bars of diffusion, contact and li now cross the NMOS and PMOS
+parts in the wiring bands. The guard rings first had li only over their contacts (li.5), and now
+have 0.1 um more.
+
+With the degenerated sinks, one tap bar ran over the head of the vcn bias resistor and shorted it
+to vss, which LVS found. The bars now lie in the bands, and every resistor body keeps 0.6 um from
+diffusion (poly.9, rpm.3).
+
+The first extraction had 9.3 fF between dp and dn, whose tracks were neighbours. A quiet track now
+separates the two sides of each differential net pair (dp and dn, inp and inn, outp and outn), and
+4.7 fF remains, most of it in the pair's own drain stubs.
+
+The common-mode loop of one extracted cell (``signoff sim signoff/gm_cell.toml cmfb_cell``) first
+had 5.6 degrees less margin than the schematic. The sink-gate nodes h2 to h4 (26 to 31 fF each) cost
+2.8 degrees and the CMFB's summing node cmp (19 fF) 2.4 degrees. The four sinks of a unit now stand
+together with their gate switches, and the CMFB loads beside the sense pairs, and the layout costs
+1 to 2.5 degrees. The cell is 168.5 x 68.1 um (11466 um2) against the 60 x 60 um of the plan, since
+the 56 bias units stand in one matched row and the mirror cascodes are 24 um wide.
+
+
 Trim decoder glitch on a live range switch
 ------------------------------------------
 
