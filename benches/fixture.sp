@@ -5,7 +5,6 @@
 * (track=0) and is clocked from t_clock on. The defaults give plain DC levels.
 
 .include ../spice/nepta_lpf.spice
-.include ../spice/gm_cell.spice
 .include ../build/trim_dec/trim_dec.spice
 
 .param supply_start=1 t_ramp=1u range_step=0 t_switch=1

@@ -1,4 +1,3 @@
-* Nepta leaf cells as netlisted from xschem; sign-off puts its own netlists in their place
-.include ../build/xschem/ota_cm.spice
-.include ../build/xschem/cmfb_dda.spice
+* Nepta leaf cells drawn in xschem and not laid out; sign-off puts its own netlists in their place.
+* gm_cell is drawn, and only sign-off supplies it.
 .include ../build/xschem/bias_dac.spice
