@@ -57,9 +57,23 @@ def post():
     return 0
 
 
-def record(target, command, paths):
-    """Both ranges' figures in one CSV, headed by the command, corner and commit of the run."""
-    rows = [json.loads(Path(path).read_text()) for path in paths]
+def netlists(folder):
+    """Which of the project's cells the run simulated as extracted and which from schematics."""
+    names = [path.name for path in (folder / "netlists").glob("*.spice")]
+    if not names:
+        raise SystemExit(f"sampler: no netlists in {folder / 'netlists'}")
+    own = [name for name in names if not name.startswith("sky130_fd_sc_")]
+    extracted = sorted(name.removesuffix(".spice") for name in own if not name.endswith(".schematic.spice"))
+    drawn = sorted(name.removesuffix(".schematic.spice") for name in own if name.endswith(".schematic.spice"))
+    if not extracted:
+        return "every cell from its schematic"
+    return f"{', '.join(extracted)} extracted, {', '.join(drawn) or 'no other cell'} from schematics"
+
+
+def record(target, command, folder):
+    """Both ranges' figures in one CSV, headed by the command, corner, netlists and commit of the run."""
+    folder = Path(folder)
+    rows = [json.loads(path.read_text()) for path in sorted(folder.glob("spec/sampler/*/sampler.json"))]
     if sorted(row["range"] for row in rows) != ["hi", "lo"]:
         raise SystemExit(f"sampler: expected one run of each range, found {[row['range'] for row in rows]}")
     corners = {row["corner"] for row in rows}
@@ -69,7 +83,7 @@ def record(target, command, paths):
     changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], capture_output=True, text=True,
                              check=True).stdout.strip()
     with open(target, "w", newline="") as stream:
-        stream.write(f"# command: {command}\n# corner: {corners.pop()}\n")
+        stream.write(f"# command: {command}\n# corner: {corners.pop()}\n# netlist: {netlists(folder)}\n")
         stream.write(f"# commit: {commit}{' with uncommitted changes' if changed else ''}\n")
         writer = csv.writer(stream)
         writer.writerow(["range", "tone_mhz", *FIGURES])
@@ -79,8 +93,8 @@ def record(target, command, paths):
 
 
 if __name__ == "__main__":
-    if sys.argv[1:2] == ["record"] and len(sys.argv) > 4:
-        sys.exit(record(sys.argv[2], sys.argv[3], sys.argv[4:]))
+    if sys.argv[1:2] == ["record"] and len(sys.argv) == 5:
+        sys.exit(record(*sys.argv[2:]))
     if len(sys.argv) > 1:
-        raise SystemExit("usage: sampler.py, as the deck's post step; or sampler.py record CSV COMMAND JSON...")
+        raise SystemExit("usage: sampler.py, as the deck's post step; or sampler.py record CSV COMMAND RUN_FOLDER")
     sys.exit(post())

@@ -3,7 +3,7 @@
 .include fixture.sp
 
 * The codes that both ranges trim to at tt, 27 C and 1.8 V.
-.param code_lo=10 code_hi=8 range_hi=0 cload=4p
+.param code_lo=7 code_hi=5 range_hi=0 cload=4p
 
 * 100 MS/s, 5 ns in track and 5 ns in hold between edge midpoints, clocked from 0.5 us
 .param t_clock=0.5u t_sample=10n t_hold=5n t_edge=1n

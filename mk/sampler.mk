@@ -14,5 +14,5 @@ sampler: all $(VENV)
 		'deck = "benches/sampler.sp"' 'post = "$$python benches/sampler.py"' 'minutes = 90' > $(SAMPLER_OUT)/sampler.toml
 	$(SAMPLER_COMMAND)
 	PYTHONPATH=. $(VENV_PYTHON) benches/sampler.py record doc/sampler_run.csv "make sampler ($(SAMPLER_COMMAND))" \
-		$(SAMPLER_OUT)/run/spec/sampler/*/sampler.json
+		$(SAMPLER_OUT)/run
 	cat doc/sampler_run.csv
