@@ -18,7 +18,7 @@ array set size {
     degeneration {res_high_po_0p69 0.69 1    1}
     sinkswitch   {nfet_01v8_lvt    1.68 0.15 1}
     sinkoff      {nfet_01v8_lvt    0.84 0.15 1}
-    vcpdiode     {pfet_01v8_lvt    1    2    1}
+    vcpdiode     {pfet_01v8_lvt    1    3    1}
     vrpdiode     {pfet_01v8_lvt    2    1    1}
     vcndiode     {nfet_01v8        1    4    1}
     vcnresistor  {res_high_po_0p69 0.69 8.45 1}

@@ -93,7 +93,7 @@ sheet.fet("MNDC", "nfet_01v8", "cmc", "vcn", "nb", "vss", 6, 0.5, 1)
 for k in range(2):
     sheet.fet(f"MBC{k}", d="vcp", g="ib", s="vss", b="vss", **UNIT)
     sheet.fet(f"MBR{k}", d="vrp", g="ib", s="vss", b="vss", **UNIT)
-sheet.fet("MBP", "pfet_01v8_lvt", "vcp", "vcp", "vdd", "vdd", 1, 2, 1, "weak diode: vcp leaves 0.3 V across the units")
+sheet.fet("MBP", "pfet_01v8_lvt", "vcp", "vcp", "vdd", "vdd", 1, 3, 1, "weak diode: vcp leaves 0.35 V across the units; at L 2 a unit of G3 left saturation by 23 mV at ss, 200 mVpp")
 sheet.fet("MBQ", "pfet_01v8_lvt", "vrp", "vrp", "vdd", "vdd", 2, 1, 1)
 sheet.fet("MBS", "pfet_01v8_lvt", "vcn", "vrp", "vdd", "vdd", 2, 1, 1)
 sheet.fet("MBN", "nfet_01v8", "vcn", "vcn", "vnr", "vss", 1, 4, 1, "weak diode: vcn leaves 0.3 V across the sinks")
