@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nepta import ngspice, raw, trim
+from nepta import netlist, ngspice, raw, trim
 from nepta.session import Session
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,8 +39,11 @@ class Run:
                    if not os.environ.get(name)]
         if missing:
             raise BenchError(f"{', '.join(missing)} not set: run this bench through signoff")
-        return cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
-                   float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+        run = cls(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]),
+                  float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+        # the log says which gm_cell ran, since a drawn cell is simulated as extracted
+        print(f"gm_cell netlist: {netlist.source(run.netlist, 'gm_cell')}")
+        return run
 
     def header_at(self, temp, vdd, name):
         """A copy of the header with its temperature and supply changed; models and seed stay."""
