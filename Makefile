@@ -11,6 +11,7 @@ all: netlists trim_dec
 
 include mk/trim_dec.mk
 include mk/bias_dac.mk
+include mk/crossings.mk
 include mk/layout.mk
 include mk/sampler.mk
 

@@ -1,6 +1,6 @@
 bias_dac testbench: trim law, steps, output match, swing and own current over all sixteen codes
 
-.include ../build/xschem/bias_dac.spice
+.include leaves.sp
 
 .param code=0
 
@@ -45,15 +45,36 @@ rt14 t14 therm_14 1k
 xdut iref therm_0 therm_1 therm_2 therm_3 therm_4 therm_5 therm_6 therm_7
 + therm_8 therm_9 therm_10 therm_11 therm_12 therm_13 therm_14 ib1 ib2 ib3 ib4 vdd vss bias_dac
 
-* transconductor bias inputs, one nfet diode each
+* each output into the ib input of a gm_cell, low range, on a supply of its own
+* The cells' inputs sit at vcm through 1 kOhm. Their outputs are held at vcm, as in the gm_cell
+* bench: on capacitors alone every point of the swing sweeps needed gmin stepping.
+vload vddl 0 {vdd}
+vcmref cmref 0 0.9
+rcm cmref vcm 1k
 vm1 ib1 load1 0
 vm2 ib2 load2 0
 vm3 ib3 load3 0
 vm4 ib4 load4 0
-xload1 load1 load1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xload2 load2 load2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xload3 load3 load3 vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xload4 load4 load4 vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+rp1 vcm inp1 1k
+rn1 vcm inn1 1k
+rp2 vcm inp2 1k
+rn2 vcm inn2 1k
+rp3 vcm inp3 1k
+rn3 vcm inn3 1k
+rp4 vcm inp4 1k
+rn4 vcm inn4 1k
+xg1 inp1 inn1 outp1 outn1 dp1 dn1 vcm cm1 cm1 load1 vss vddl vddl vss gm_cell
+xg2 inp2 inn2 outp2 outn2 dp2 dn2 vcm cm2 cm2 load2 vss vddl vddl vss gm_cell
+xg3 inp3 inn3 outp3 outn3 dp3 dn3 vcm cm3 cm3 load3 vss vddl vddl vss gm_cell
+xg4 inp4 inn4 outp4 outn4 dp4 dn4 vcm cm4 cm4 load4 vss vddl vddl vss gm_cell
+vop1 outp1 cmref 0
+von1 outn1 cmref 0
+vop2 outp2 cmref 0
+von2 outn2 cmref 0
+vop3 outp3 cmref 0
+von3 outn3 cmref 0
+vop4 outp4 cmref 0
+von4 outn4 cmref 0
 
 .control
 set num_threads=1

@@ -1,17 +1,15 @@
 #!/usr/bin/env python3
-"""Figures of the function bench: rejection in each range and start-up of the output common mode."""
+"""Figures of the function bench: passband gain and rejection in each range, start-up of the output common mode."""
 
 import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from nepta import measure, raw
+from nepta import measure, raw, tones
 
 # windows of the deck: ramp to 1 us, low range to 5.2 us, high range after
 RAMP_END, SWITCH = 1e-6, 5.2e-6
-WINDOWS = {"lo": (3e-6, 5e-6, 1e6, 50e6), "hi": (6e-6, 7e-6, 4e6, 200e6)}
+WINDOWS = {"lo": tones.Window(3e-6, 5e-6, 4.5e6, 50e6), "hi": tones.Window(6e-6, 7e-6, 10e6, 200e6)}
 VCM, BAND = 0.9, 0.02
 
 
@@ -19,14 +17,16 @@ def main():
     plot = raw.read_plot(Path(os.environ.get("SIGNOFF_DIR", ".")) / "function.raw")
     time = plot.scale.real
     outp, outn = plot["v(outp)"].real, plot["v(outn)"].real
+    stimulus = plot["v(sp)"].real - plot["v(sn)"].real
 
-    rejections = {}
-    for band, (start, stop, passband, stopband) in WINDOWS.items():
-        amplitudes = measure.tone_amplitudes(time, outp - outn, [passband, stopband], start, stop)
-        rejections[band] = float(20 * np.log10(amplitudes[0] / amplitudes[1]))
-        print(f"rejection_{band}_db = {rejections[band]:.3f}")
-        print(f"passband_{band}_mv = {1e3 * amplitudes[0]:.4f}")
-    print(f"rejection_db = {min(rejections.values()):.3f}")
+    figures = tones.window_figures(time, stimulus, outp - outn, WINDOWS)
+    for band, values in figures.items():
+        print(f"passband_{band}_db = {values['passband_db']:.4f}")
+        print(f"rejection_{band}_db = {values['rejection_db']:.3f}")
+    for name in ("passband_db", "rejection_db"):
+        band, value = tones.worst_over_bands(figures, name)
+        print(f"{name} = {value:.4f}")
+        print(f"worst range for {name}: {band}")
 
     common = (outp + outn) / 2
     startup = measure.settling_time(time, common, VCM, BAND, RAMP_END, SWITCH)

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""headroom bench: the least saturation margin of the four cells' conducting devices under a tone.
+
+gm_cell is simulated as it is drawn and extracted, so its devices are found in the run's netlist
+by their nets, not by schematic names. The range switches are judged by the function bench, and a
+device that carries no current (a dummy, or a mirror unit switched off) has no margin to keep.
+"""
+
+import sys
+
+import numpy as np
+
+from nepta import headroom, raw, worst
+from nepta.bench import Run, deck
+from nepta.devices import transistors
+from nepta.ngspice import run as ngspice_run
+
+CODES, BANDS, SWINGS = (0, 15), (0, 1), (100, 200)
+CELLS = ("xip.xg1", "xip.xg2", "xip.xg3", "xip.xg4")
+SWITCH_GATES = {"rng", "rng_b"}
+CONDUCTING_A = 0.2e-6
+VCM, STATE_BAND = 0.9, 0.1
+STATE_NODES = ("v(outp)", "v(outn)", "v(xip.xp)", "v(xip.xn)")
+LATCHED_MV = -1000
+
+
+def case_lines(devices, code, band, swing):
+    # The THD rows' swings: 1 MHz in the low range, 10 MHz (inside the passband at both codes)
+    # in the high range. Each case starts from its own operating point.
+    tone = 1e6 + 9e6 * band
+    amplitude = swing / 4000
+    saved = [device.parameter(cell, name) for cell in CELLS for device in devices for name in ("vds", "vdsat", "id")]
+    lines = [f"alterparam code_lo = {code}", f"alterparam code_hi = {code}", f"alterparam range_hi = {band}", "reset"]
+    lines += [f"save {' '.join(saved[k:k + 24])}" for k in range(0, len(saved), 24)]
+    lines += [f"save {' '.join(STATE_NODES)}",
+              f"alter @vsp[sin] = [ 0 {amplitude} {tone} ]", f"alter @vsn[sin] = [ 0 {-amplitude} {tone} ]",
+              f"tran {1 / (200 * tone)} {0.5e-6 + 1 / tone} 0 {1 / (200 * tone)}",
+              f"write headroom_{code}_{band}_{swing}.raw", "destroy all"]
+    return lines
+
+
+def conducting(plot, devices):
+    """The device paths whose mean |id| over the run is above CONDUCTING_A."""
+    found = []
+    for cell in CELLS:
+        for device in devices:
+            current = np.asarray(plot[f"i({device.parameter(cell, 'id')})"].real, dtype=float)
+            if current.size == 0 or not np.all(np.isfinite(current)):
+                raise headroom.MeasureError(f"{cell}.{device.path}: no current saved")
+            if np.mean(np.abs(current)) > CONDUCTING_A:
+                found.append(f"{cell}.{device.path}")
+    return found
+
+
+def main():
+    run = Run.from_environment()
+    devices = [device for device in transistors(run.netlist, "gm_cell") if device.gate not in SWITCH_GATES]
+    lines = ["vsp sp vref dc 0 sin(0 0 1meg)", "vsn sn vref dc 0 sin(0 0 1meg)", ".control", "set num_threads=1"]
+    for code in CODES:
+        for band in BANDS:
+            for swing in SWINGS:
+                lines += case_lines(devices, code, band, swing)
+    ngspice_run(deck(run.header, run.netlist, lines + [".endc"], "nepta headroom"), run.folder, "headroom", timeout_s=1800)
+
+    cases = {}
+    for code in CODES:
+        for band in BANDS:
+            for swing in SWINGS:
+                label = f"{swing} mVpp, code {code}, {('low', 'high')[band]} range"
+                plot = raw.read_plot(run.folder / f"headroom_{code}_{band}_{swing}.raw")
+                levels = {node: float(plot[node].real[0]) for node in STATE_NODES}
+                off = headroom.off_level(levels, VCM, STATE_BAND)
+                if off:
+                    print(f"{label}: latched operating point, {off}")
+                    cases[(label, "")] = LATCHED_MV
+                    continue
+                judged = conducting(plot, devices)
+                device, margin = headroom.least(headroom.margins(plot, judged))
+                print(f"margin_{code}_{('lo', 'hi')[band]}_{swing}_mv = {1e3 * margin:.2f}")
+                print(f"least margin at {label}: {device} of {len(judged)} conducting devices")
+                cases[(label, device)] = 1e3 * margin
+
+    (label, device), value = worst.pick(cases)
+    print(f"sat_margin_mv = {value:.2f}")
+    print(f"worst device: {device or 'none, latched'} at {label}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
