@@ -82,6 +82,21 @@ cell's, so the loop is judged per node.
 G1 and G4 share their mirror diodes (dp, dn). One mirror then carries the current of both input
 pairs, and the DC gain is the ratio of two NMOS pairs rather than of two PMOS mirrors.
 
+ADC interface
+-------------
+
+Every row is defined with the ADC's sampler in track, where its 4 pF a side is part of C2. In
+use the sampler holds for part of each period, so C2 loses that share, and at each return to
+track the hold capacitor's old charge kicks node Y. C2's on-chip part (11.3 pF) is now almost three
+times the sampler's, which keeps the kick small. ``make sampler`` runs the whole filter at tt on
+the extracted gm_cell with a sampler of kit devices (an lvt transmission gate and a 4 pF MIM a
+side) clocked at 100 MS/s, 5 ns in hold and 1 ns edges, with a passband tone in each range. The
+record (``doc/sampler_run.csv``) gives a kick of 4.6 mV in the low range and 7.3 mV in the high
+range at the hold-to-track edges, and a settled error at the end of track of 1.7% and 2.6% of the
+tone. The ADC should therefore sample at the end of a track phase of at least 5 ns, at 100 MS/s or
+slower. An output stage that isolates the sampler would remove the error, and it is not part of
+this design.
+
 Bias and trim
 -------------
 

@@ -92,18 +92,36 @@ make test           # the product tests
 
 Both install the pinned Python packages into `.venv` first. `.venv/bin/python -m nepta filter
 --corner ss --range hi` trims at another corner of the sign-off table, for one range, and `make
-signoff` runs the whole sign-off, as CI does in `.ci/run`.
+signoff` runs the whole sign-off, as CI does in `.ci/run`. `make layout` draws gm_cell into
+`build/layout/` (the picture below is `make layout_png`).
 
-The project needs these tools, which the machine's image carries: ngspice, xschem, Yosys, Icarus
-Verilog, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Python
-packages are pinned in `requirements.txt`, and make installs them into `.venv`.
+Three records are too long for CI and run as make targets, with their results committed:
+
+| target | what it runs | record |
+|---|---|---|
+| `make sampler` | the whole filter with its ADC sampler clocked at 100 MS/s, both ranges, tt | `doc/sampler_run.csv` |
+| `make crossings` | the function and headroom benches at process, temperature and supply ends beyond the sign-off corners | `doc/crossings.csv` |
+
+The project needs these tools, which the machine's image carries: ngspice, xschem, Magic, Netgen,
+KLayout, Yosys, Icarus Verilog, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command. Python packages are pinned in `requirements.txt`, and make installs them into
+`.venv`.
 
 ## Sign-off
 
 `signoff run signoff/nepta.toml` judges the filter against the specification's locked limits in
-`signoff/nepta.limits.toml`. Only its last line `SIGNOFF PASS` means signed off. Until then, every
-row, cell and fault that is not met or not built yet is listed with its reason in
+`signoff/nepta.limits.toml`, with gm_cell simulated as Magic extracts it from its layout.
+`signoff run signoff/gm_cell.toml` judges the drawn cell alone: DRC in Magic and in the kit's
+KLayout deck, LVS with Netgen, and the common-mode margin of one extracted cell
+(`signoff/gm_cell.limits.toml`). Only the last line `SIGNOFF PASS` means signed off. Until then,
+every row, cell and fault that is not met or not built yet is listed with its reason in
 `signoff/pending`, and the run ends with `SIGNOFF OPEN`.
+
+![gm_cell layout](doc/gm_cell_layout.png)
+
+gm_cell is 168.2 x 67.8 um (11466 um2, the area figure of `signoff run signoff/gm_cell.toml`).
+The bias units stand in one matched row, the input pair and the CMFB's sense pairs are common
+centroid with dummies, and each mirror diode stands among its units.
 
 ## Layout of the repository
 
@@ -111,8 +129,10 @@ row, cell and fault that is not met or not built yet is listed with its reason i
 |---|---|
 | `xschem/` | leaf schematics; `ota_cm` and `cmfb_dda` are typed out by their scripts, `bias_dac` by its leg script |
 | `spice/` | hand-written `gm_cell` and `nepta_lpf` |
+| `layout/` | the Magic script that draws gm_cell with the kit's device generators, and its picture script |
 | `rtl/`, `synth/`, `tb/` | the trim decoder, its synthesis to kit cells and its testbenches |
 | `benches/` | ngspice decks and the Python commands that trim and measure |
-| `nepta/` | product code: raw-file reader, measurements, trim search, ngspice sessions |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `nepta/` | product code: raw-file reader, measurements, trim search, ngspice sessions, device and netlist readers |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/cases/` | the planted layout fault (a patch) and inputs that the tests write |
 | `doc/` | design description, design review table and design notes |
