@@ -218,6 +218,23 @@ gave 45.4 degrees. Lowering the sink degeneration from 3.5 to 1.4 kOhm, for the 
 pairs gave 57.5 degrees on the schematic, but the output common mode of the cell then sat 210 mV
 above vcm at code 15 and 125 C, and it was not kept. The row stays open.
 
+Saturation over a tone
+----------------------
+
+The headroom bench now reads |Vds| - |Vdsat| over a 1 MHz (low range) or 10 MHz (high range)
+tone of 100 and 200 mVpp for every conducting device of the four extracted cells, at codes 0 and
+15, at ss and ff (``signoff sim signoff/nepta.toml headroom --corner ss,ff``). The first cut's
+deck read one half of G1 at a quiescent point. At ss a mirror unit of G3 left saturation by 23 mV
+at code 0, high range, 200 mVpp, since vcp left only 0.3 V across the units. The vcp diode is now
+L = 3, which leaves 0.35 V, and the worst at ss is +12 mV (a CMFB tail at code 15).
+
+At ff and 125 C the cascodes of the wide-swing mirror diodes are in triode in every cell and case
+(-463 mV). The cascode's drain-source voltage is the diode's Vsg less the 0.35 V that vcp leaves
+across the diode, and the hot fast lvt diode's Vsg falls below that. The copy still holds (the
+output common mode stays within 20 mV in the function bench at ff), but the row is missed and
+stays open in ``signoff/pending``. A diode cascode biased from the diode itself, rather than from
+vcp, is the fix to try next.
+
 Trim decoder glitch on a live range switch
 ------------------------------------------
 
