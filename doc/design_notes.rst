@@ -206,17 +206,17 @@ together with their gate switches, and the CMFB loads beside the sense pairs, an
 the 56 bias units stand in one matched row and the mirror cascodes are 24 um wide.
 
 
-Common-mode margin of one extracted cell at ff and -40 C
---------------------------------------------------------
+A stale load in the one-cell CMFB bench
+---------------------------------------
 
-The row cmfb_pm_cell (one extracted gm_cell loaded as a third of node X,
-``signoff sim signoff/gm_cell.toml cmfb_cell``) misses in the high range at code 0 at ff and
--40 C, where the loop crosses unity near 46 MHz. Three attempts are recorded. Regrouping the sinks
-and the CMFB loads in the layout cut the layout's cost from 5.6 to 1 to 2.5 degrees, and the cell
-gave 45.4 degrees. Lowering the sink degeneration from 3.5 to 1.4 kOhm, for the loop at X, gave
-47.1 degrees (48.1 on the schematic without wire estimates). Halving the width of the CMFB's sense
-pairs gave 57.5 degrees on the schematic, but the output common mode of the cell then sat 210 mV
-above vcm at code 15 and 125 C, and it was not kept. The row stays open.
+The row cmfb_pm_cell (one extracted gm_cell loaded as a third of node X) first gave 47.1 degrees
+at ff and -40 C, high range, code 0. The bench still loaded a third of the first cut's 3.9 pF C1
+after C1 had doubled. With a third of the present 7.7 pF behind three times its 175 Ohm, the
+extracted cell gives 60.5 degrees at worst there (``signoff sim signoff/gm_cell.toml cmfb_cell``).
+The bench now stops when nepta_lpf's C1 no longer matches its load. Before the stale load was
+found, the layout's regrouping of the sinks and the CMFB loads had already cut the layout's cost
+to the margin from 5.6 to 1 to 2.5 degrees, and halving the sense pairs' width was tried and
+dropped, because the cell's output common mode then sat 210 mV high at code 15 and 125 C.
 
 Saturation over a tone
 ----------------------

@@ -13,8 +13,10 @@ from nepta import measure
 from nepta.bench import ROOT, TARGETS, Filter, Run, trimmed_codes
 
 LIMITS = ROOT / "signoff" / "nepta.limits.toml"
-TOOLS = ("make", "ngspice", "xschem", "yosys")
-LEAVES = ("ota_cm", "cmfb_dda", "bias_dac")
+TOOLS = ("make", "ngspice", "xschem", "yosys", "magic", "signoff")
+LEAVES = ("bias_dac",)
+# gm_cell as Magic extracts it from its layout, the netlist that the sign-off simulates too
+EXTRACTED = ROOT / "build" / "extracted" / "gm_cell.spice"
 
 
 def corners():
@@ -78,6 +80,9 @@ def main(argv=None):
     done = subprocess.run(["make", "-s", "all"], cwd=ROOT)
     if done.returncode != 0:
         raise SystemExit("nepta: the build failed")
+    done = subprocess.run(["signoff", "extract", "signoff/gm_cell.toml", "gm_cell"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not EXTRACTED.is_file():
+        raise SystemExit(f"nepta: gm_cell was not extracted ({(done.stdout + done.stderr).strip()[-300:]})")
 
     kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A"
     if not kit.is_dir():
@@ -88,7 +93,8 @@ def main(argv=None):
     header = folder / "header.spice"
     header.write_text(f"{model_lines(kit, corner)}\n.option seed=1\n.temp {corner['temp']}\n.param vdd={corner['vdd']}\n")
     netlist = folder / "cells.spice"
-    netlist.write_text("".join(f'.include "{ROOT / "build" / "xschem" / leaf}.spice"\n' for leaf in LEAVES) + kit_cells(kit))
+    netlist.write_text(f'.include "{EXTRACTED}"\n'
+                       + "".join(f'.include "{ROOT / "build" / "xschem" / leaf}.spice"\n' for leaf in LEAVES) + kit_cells(kit))
 
     bands = ("lo", "hi") if args.band == "both" else (args.band,)
     conditions = Run(header, netlist, folder, float(corner["temp"]), float(corner["vdd"]))
@@ -101,7 +107,7 @@ def main(argv=None):
             cutoff = measure.cutoff(freq, response)
             print(f"{args.corner} {band}: code {code}, cutoff {cutoff / 1e6:.3f} MHz "
                   f"({100 * (cutoff / TARGETS[band] - 1):+.2f}% from {TARGETS[band] / 1e6:g} MHz), "
-                  f"trimmed at 27 C and 1.8 V, measured at {corner['temp']} C and {corner['vdd']} V, schematic")
+                  f"trimmed at 27 C and 1.8 V, measured at {corner['temp']} C and {corner['vdd']} V, gm_cell extracted")
     return 0
 
 
