@@ -62,7 +62,7 @@ their cascodes are switched off with them, so M = 1 and one tail current serves 
 output sinks are four units as well and switch with the mirror units. Their gate, cmc, is driven
 by a fixed cascoded diode that takes the CMFB's current, so the sinks follow the 4:1 change of the
 mirror. Each sink unit is two devices of the diode's size, and every sink device and the diode
-have 1.4 kOhm of poly under their sources. That degeneration cuts the sinks' channel and flicker
+have about 1 kOhm of poly under their sources. That degeneration cuts the sinks' channel and flicker
 noise while the copy stays exact. The sink gates of units 2 to 4 are switched by one switch a unit
 for both sides, so the switches' own noise is common mode.
 

@@ -161,7 +161,8 @@ whose inputs and outputs are both on X, then closes a positive common-mode path 
 and the broken loop starts at 180 degrees. A bypass of vcn and tails of L = 4 did not move the
 margin. Halving the resistors gave 51 degrees and 228 uVrms (ff, 125 C).
 
-Attempt 4, kept: 1.4 kOhm (gm R about 0.35, 28 mV at ib = 10 uA). The loop at X, high range, code
+Attempt 4, kept: resistors of W = 0.69, L = 1, about 1 kOhm (0.98 kOhm in the schematic's model,
+0.88 kOhm as extracted, gm R about 0.26, 20 mV at ib = 10 uA). The loop at X, high range, code
 15 then has 55 degrees at ss and -40 C and 65 to 74 degrees at the other corner ends, and the
 noise bench gives 227, 229 and 231 uVrms at tt, ss and ff at 125 C (``signoff sim
 signoff/nepta.toml noise --corner tt,ss,ff``, schematic). That meets the limit of 250 with 19 uV

@@ -4,7 +4,9 @@ Design review
 The plan was read twice by reviewers who had no part in it, and nothing was simulated for either
 reading. The first reading gave DR-1 to DR-9, the second DR-10 to DR-13. A third reading, of the
 first cut's netlists, benches, design notes, function waveforms and sign-off run, gave DR-14 to
-DR-20. Each row gives the failing
+DR-20. The noise change doubled the capacitors and the current and gave gm_cell a pin of its own,
+so one more reviewer read the requirements, the plan and that change, by hand and without
+simulating, and gave R-1 to R-4. Each row gives the failing
 case, its severity, the fix or the reason for none, and the bench, row or test that covers it. A
 fault that is not built yet is listed in ``signoff/pending``.
 
@@ -142,3 +144,34 @@ fault that is not built yet is listed in ``signoff/pending``.
      - low
      - The datasheet is to plot the response to 1 GHz and state the floor.
      - not built yet (the datasheet, in signoff/pending)
+   * - R-1
+     - C1 and C2 are single cap_mim_m3_1 squares of 62 and 75 um. The kit's Magic generator stops
+       at 30 um a side and its KLayout deck flags capm.6 above 40 um, so they cannot be drawn as
+       netlisted (the first cut's 44 um squares had the same fault).
+     - medium
+     - Not fixed yet: the capacitors are not drawn. The fix is repeated units of at most 30 um,
+       for example six and nine of 25.7 um, with C2's MIM part kept at 2 C1 less the sampler.
+     - open; the capacitor bank's drawing and the cutoff, noise and cmfb_pm rows after it
+   * - R-2
+     - The sink degeneration is about 1 kOhm (0.98 kOhm in the schematic's model, 0.88 kOhm
+       extracted), not the 1.4 kOhm first stated, so gm R is about 0.26 and the drop 20 mV. The
+       vcn resistor is 4.5 to 5.2 sink resistors, not 3.5, so vcn sits 5 to 10 mV high at code 15.
+     - low
+     - The stated values are corrected. The rows stand, since they simulate the drawn device.
+       Lengthening the resistors would cost CMFB margin at ss and -40 C.
+     - gm_cell and headroom benches
+   * - R-3
+     - The biquad joins each cell's cmfb and cmc pins with no wire estimate, and in the drawn cell
+       the two pins are 57 to 105 um apart (5 to 10 fF), while the worst CMFB loop keeps about
+       52 degrees as extracted.
+     - low
+     - Not fixed yet. The fix is a wire estimate on cm1 to cm4 in nepta_lpf, or the cmfb pin
+       moved beside the cmc track.
+     - open; row cmfb_pm at ss and -40 C
+   * - R-4
+     - Four gm_cells (45864 um2) and the MIM capacitors (18938 um2) take 0.065 mm2 before the DAC,
+       the decoder and the wiring, over the 0.05 mm2 of the plan. The MIMs cannot lie over the
+       cells, which use metal3.
+     - low
+     - The datasheet is to report the built area. The plan's figure is a budget, not a row.
+     - datasheet (pending)

@@ -61,7 +61,7 @@ sheet.fet("MCO", "pfet_01v8_lvt", "vcq", "rng", "vdd", "vdd", 1.7, 0.35, 1)
 
 # sinks: two devices of 20 uA each a unit, switched with the mirror units
 # L 0.5 keeps the gate load on cmc low: in the high range cmc drives all 16. Their channel and
-# flicker noise were 40% of the filter's, so each has 1.4 kOhm of poly under it (gm R about 0.35),
+# flicker noise were 40% of the filter's, so each has about 1 kOhm of poly under it (gm R about 0.26),
 # and the cmc diode the same, which keeps the copy 1:1.
 for side, out in (("n", "outn"), ("p", "outp")):
     for k in range(1, 5):
@@ -70,7 +70,7 @@ for side, out in (("n", "outn"), ("p", "outp")):
             sheet.fet(f"MQ{side}{k}{half}", "nfet_01v8", f"e{side}{k}{half}", gate, f"r{side}{k}{half}", "vss", 5, 0.5, 1,
                       "sink unit = cmc diode; small gates for the cmc pole" if k == 1 and half == "a" else "")
             sheet.res(f"RQ{side}{k}{half}", f"r{side}{k}{half}", "vss", 0.69, 1,
-                      "degeneration, 28 mV at ib = 10 uA" if k == 1 and half == "a" else "")
+                      "degeneration, 20 mV at ib = 10 uA" if k == 1 and half == "a" else "")
             sheet.fet(f"MR{side}{k}{half}", "nfet_01v8", out, "vcn", f"e{side}{k}{half}", "vss", 6, 0.5, 1,
                       "cascode, as the diode's" if k == 1 and half == "a" else "")
 
@@ -97,7 +97,7 @@ sheet.fet("MBP", "pfet_01v8_lvt", "vcp", "vcp", "vdd", "vdd", 1, 3, 1, "weak dio
 sheet.fet("MBQ", "pfet_01v8_lvt", "vrp", "vrp", "vdd", "vdd", 2, 1, 1)
 sheet.fet("MBS", "pfet_01v8_lvt", "vcn", "vrp", "vdd", "vdd", 2, 1, 1)
 sheet.fet("MBN", "nfet_01v8", "vcn", "vcn", "vnr", "vss", 1, 4, 1, "weak diode: vcn leaves 0.3 V across the sinks")
-sheet.res("RBN", "vnr", "vss", 0.69, 8.45, "3.5 sink resistors at 5 uA: vcn follows their drop over codes")
+sheet.res("RBN", "vnr", "vss", 0.69, 8.45, "4.5 sink resistors at 5 uA: vcn follows their drop over codes")
 
 # wire estimates
 loads = {"inp": "4f", "inn": "4f", "outp": "8f", "outn": "8f", "dp": "8f", "dn": "8f", "cmc": "8f", "ib": "3f",
