@@ -164,13 +164,15 @@ let idd_ua = 1e6 * (isup[8] - ib1[8] - ib2[8] - ib3[8] - ib4[8])
 
 * output swing from 0.3 V to vdd - 0.45 V, at the lowest and highest code
 * The window is required at ss, -40 C and 1.62 V. Elsewhere it is printed for reference only.
+* Steps of 50 mV: every point of these sweeps needs gmin stepping, which costs about a second
+* with the gm_cell loads.
 let swing_pct = 0
 let window_top = vsup - 0.45
 foreach c 0 15
   alterparam code = $c
   reset
   foreach o 1 2 3 4
-    dc vm{$o} -0.9 0.9 0.01
+    dc vm{$o} -0.9 0.9 0.05
     let nominal = const.ib{$o}
     let inside = (v(ib{$o}) ge 0.3) * (v(ib{$o}) le const.window_top)
     let worst = 100 * vecmax(inside * abs(i(vm{$o}) / nominal[$c] - 1))

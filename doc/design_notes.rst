@@ -147,7 +147,7 @@ of the unit current as the code moved, and the output common mode sat 100 to 200
 not kept.
 
 Attempt 3 kept the sinks on cmc as in the first cut, and gave each sink device and the cmc diode a
-res_high_po resistor of 3.5 kOhm under its source (gm R about 0.9). That halves their channel
+res_high_po resistor of about 3 kOhm under its source (gm R about 0.8). That halves their channel
 noise and cuts their flicker about fourfold, and the copy stays exact because the diode is
 degenerated the same way. The cascode bias vcn follows the drop through a resistor of 3.5 sink
 resistors under its diode. The sink-gate switches of units 2 to 4 are shared by both sides, which
