@@ -126,18 +126,20 @@ centroid with dummies, and each mirror diode stands among its units.
 ## Crossings
 
 Beyond the sign-off corners, the function and headroom benches were run on the extracted gm_cell at
-the two crossings that the ranges allow at low supply, each by `make crossings CROSSINGS="..."`
-(the sweep was stopped after these two cases, so `doc/crossings.csv` was not written):
+the two crossings that the ranges allow at low supply. Both come from one run of
+`make crossings CROSSINGS="ss:-40:1.62 ff:125:1.62 sf:-40:1.62 fs:125:1.98"`, which was stopped
+during its third case to free the machine, so `doc/crossings.csv` was not written. Each case's
+figures are in its folder of `build/crossings/` (`signoff sim` tables).
 
-| case | command | rejection | passband edge | start-up | headroom (worst device) |
-|---|---|---|---|---|---|
-| ss, -40 C, 1.62 V | `make crossings CROSSINGS="ss:-40:1.62"` | 36.4 dB | -2.38 dB | 1.65 us | +12.0 mV (CMFB tail of G3, code 15) |
-| ff, 125 C, 1.62 V | `make crossings CROSSINGS="ff:125:1.62"` | 36.4 dB | -2.26 dB | 0.37 us | -459 mV (output cascode of G3, code 15) |
+| case | rejection | passband edge | start-up | headroom (worst device) |
+|---|---|---|---|---|
+| ss, -40 C, 1.62 V | 36.4 dB | -2.38 dB | 1.65 us | +12.0 mV (CMFB tail of G3, code 15) |
+| ff, 125 C, 1.62 V | 36.4 dB | -2.26 dB | 0.37 us | -459 mV (output cascode of G3, code 15) |
 
-Not run yet: the sweep over the kit's sf and fs corners and both supply ends, the passives against
-the transistors (ss with the low resistor and capacitor corner, ff with the high one), and the
-shortest bench of each block (gm_cell, bias_dac, cmfb, the trimmed cutoff) at these crossings.
-The ff case misses the headroom row, as at the ff sign-off corner (see `signoff/pending`).
+Not run yet: the sf and fs corners and the supply ends of the sweep, the passives against the
+transistors (ss with the low resistor and capacitor corner, ff with the high one), and the shortest
+bench of each block (gm_cell, bias_dac, cmfb, the trimmed cutoff) at these crossings. The ff case
+misses the headroom row, as the ff sign-off corner does (see `signoff/pending`).
 
 ## Layout of the repository
 
