@@ -35,51 +35,49 @@ pairs. The design itself is described in [doc/design.rst](doc/design.rst).
 
 ## Results
 
-These figures come from `signoff run signoff/nepta.toml` on commit 709b991, the run that CI makes,
-copied from its table. Every figure is from the schematic (transistors with junction areas and
-estimated wire loads; nothing is drawn yet). Each is the worst value over the row's corners,
-temperatures, supplies and mismatch samples, and "where" names the run that gave it. The cutoff
-rows are after the production trim at 27 C and 1.8 V, and the temperature rows hold that code. Stretch rows gate nothing, and every row that is missed
-or not measured yet stands in `signoff/pending` with its reason.
+Every figure below is from the extracted layout: gm_cell as Magic extracts it, four times in the
+biquad, with bias_dac and the decoder from their schematics. The figures come from the CI run of
+commit 247c991 on a clean clone (`.ci/run`, which runs `signoff run signoff/nepta.toml`). That run
+had not ended when this table was written: the figures were read from its run folders
+(`build/signoff/nepta/spec/BENCH/RUN/`) for the benches that had finished, as the least and greatest
+value over each row's runs, and the margin is the distance of the worst from its limit. The
+headroom, start-up and gm_cell rows come from the `signoff sim` runs named beside them. The cutoff
+rows are after the production trim at 27 C and 1.8 V, and the temperature rows hold that code.
+Stretch rows gate nothing, and every row that is missed or not measured yet stands in
+`signoff/pending` with its reason.
 
-| row | limit | worst | unit | where | status |
-|---|---|---|---|---|---|
-| cutoff_lo | at least -5, at most 5 | -3.4393 | % | tt temp=27 vdd=1.62 sample 2 | met on the schematic |
-| cutoff_hi | at least -5, at most 5 | -2.485 | % | tt temp=27 vdd=1.62 sample 4 | met on the schematic |
-| cutoff_temp_lo | at least -30, at most 30 | -11.058 | % | ss temp=125 | met on the schematic |
-| cutoff_temp_hi | at least -30, at most 30 | -9.9227 | % | ss temp=125 | met on the schematic |
-| dc_gain_lo | at least -0.5, at most 0.5 | 0.28526 | dB | tt temp=-40 sample 1 | met on the schematic |
-| dc_gain_hi | at least -0.5, at most 0.5 | 0.28869 | dB | tt temp=-40 sample 1 | met on the schematic |
-| thd | at most -40 | -48.344 | dBc | tt sample 2 | met on the schematic |
-| thd_200 | at most -40 | -37.161 | dBc | ss | missed on the schematic (stretch) |
-| noise | at most 250 | 366.85 | uVrms | ss temp=125 | missed on the schematic |
-| cmfb_pm | at least 50 | 72.518 | deg | ss temp=-40 | met on the schematic |
-| power | at most 3 | 1.594 | mW | tt | met on the schematic |
-| cutoff_top | at least 30 | 29.118 | MHz | tt | missed on the schematic (stretch) |
-| function_tt | at least 30 | 37.529 | dB | tt | met on the schematic |
-| function | at least 30 | 37.529 | dB | tt | met on the schematic |
-| startup | at most 10 | 1.615 | us | ss | met on the schematic |
-| model_lo | at least -3, at most 3 | - | % | - | not measured |
-| model_hi | at least -3, at most 3 | - | % | - | not measured |
-| logic_bench | at most 0 | 0 |  | tt | met |
-| logic_reset | at most 0 | 0 |  | tt | met |
-| flow_violations | at most 0 | - |  | - | not measured |
-| flow_slack_slow | at least 0 | - | ns | - | not measured |
-| flow_slack_fast | at least 0 | - | ns | - | not measured |
-| dac_step | at most 10 | 9.6954 | % | ss | met on the schematic |
-| dac_step_samples | at most 10 | 9.8576 | % | tt sample 2 | met on the schematic |
-| dac_ratio_lo | at least 0.475, at most 0.525 | 0.49046 |  | tt sample 2 | met on the schematic |
-| dac_ratio_hi | at least 1.9, at most 2.1 | 1.9758 |  | tt sample 2 | met on the schematic |
-| dac_match | at most 3 | 1.5254 | % | tt sample 6 | met on the schematic |
-| thd_ff_cold | at most -40 | -45.696 | dBc | ff temp=-40 | met on the schematic |
-| headroom | at least 0 | 28.473 | mV | ss | met on the schematic |
-| mirror_ratio | at least 3.9, at most 4.1 | 3.9664 |  | ff | met on the schematic |
-| cutoff_lo_process | at least -5, at most 5 | -2.4339 | % | ff temp=27 vdd=1.62 | met on the schematic |
-| cutoff_hi_process | at least -5, at most 5 | -2.1238 | % | ss temp=27 vdd=1.62 | met on the schematic |
+| row | limit | worst | unit | where | margin | status |
+|---|---|---|---|---|---|---|
+| cutoff_lo, cutoff_lo_corners | -5 to 5 | -3.18 | % | tt, 27 C, 1.62 V, sample 4 | 1.82 | met (36 runs from -3.18 to +1.43) |
+| cutoff_hi, cutoff_hi_corners | -5 to 5 | -2.35 | % | ss, 27 C, 1.62 V | 2.65 | met (36 runs from -2.35 to +2.23) |
+| cutoff_temp_lo | -30 to 30 | -19.6 | % | ss, 125 C | 10.4 | met |
+| cutoff_temp_hi | -30 to 30 | -16.5 | % | ss, 125 C | 13.5 | met |
+| dc_gain_lo, dc_gain_lo_corners | -0.5 to 0.5 | -0.409 | dB | ss, 125 C | 0.091 | met |
+| dc_gain_hi, dc_gain_hi_corners | -0.5 to 0.5 | -0.319 | dB | ss, 125 C | 0.181 | met |
+| thd, thd_corners | at most -40 | -48.9 | dBc | tt, sample 5 | 8.9 | met |
+| thd_200 | at most -40 | -38.0 | dBc | ss | -2.0 | missed (stretch) |
+| noise | at most 250 | 237.3 | uVrms | ff, 125 C | 12.7 | met |
+| cmfb_pm | at least 50 | 52.2 | deg | ss, -40 C | 2.2 | met |
+| power | at most 3 | 2.69 | mW | tt | 0.31 | met |
+| cutoff_top | at least 30 | 29.4 | MHz | tt | -0.6 | missed (stretch) |
+| function_tt, function | at least 30 | 36.2 | dB | tt | 6.2 | met |
+| function_passband | at least -3.5 | -2.38 | dB | ss | 1.12 | met |
+| startup | at most 10 | 1.65 | us | ss | 8.35 | met |
+| startup_slow_ramp, startup_late_iref | at most 10 | 2.79 | us | ss (`signoff sim signoff/nepta.toml headroom startup --corner ss,ff`) | 7.21 | met |
+| headroom | at least 0 | -463 | mV | ff (same run) | -463 | missed, pending |
+| mirror_ratio | 3.9 to 4.1 | 4.000 | | tt (`signoff sim signoff/nepta.toml gm_cell --corner tt`) | 0.1 | met |
+| dac_step | at most 10 | 9.69 | % | tt (`signoff sim signoff/nepta.toml bias_dac --corner tt`) | 0.31 | met |
+| cmfb_pm_cell | at least 50 | 60.5 | deg | ff, -40 C (`signoff run signoff/gm_cell.toml` in the same CI run, SIGNOFF PASS) | 10.5 | met |
+| model_lo, model_hi, flow rows | | - | | | | not built yet, pending |
 
-Untrimmed, at code 8, the same runs of the cutoff bench at 27 C (tt with its mismatch samples, ss
-and ff, each supply) spread from -4.9% to +14.6% in the low range and from -2.1% to +26.8% in the
-high range, which the trim brings within -3.4% to +2.5%.
+Untrimmed, at code 8, the same cutoff runs at 27 C spread from -10.7% to +16.7% in the low range
+and from -5.9% to +34.8% in the high range, which the trim brings within -3.2% to +2.2%.
+The noise worst is 237 uVrms on the extracted cells against 231 on the schematic.
+
+The CI run spent about 160 run-minutes in cutoff (42 runs), 110 in thd (8 runs), 90 in dcgain (36
+runs), 30 to 40 each in cmfb and bias_dac, and under 10 in the rest, up to the point where this
+table was read. On 8 cores the whole of CI takes well over the 30 minutes aimed at, and the sweeps
+of cutoff, dcgain and thd are the ones to trim.
 
 ## Use
 
