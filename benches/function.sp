@@ -12,8 +12,8 @@
 .param supply_start=0 t_ramp=1u range_step=1 t_switch=5.2u
 
 * For each range, a tone at its passband edge and one at ten times its nominal cutoff, 12.5 mV a
-* side each. A healthy part loses at most 2.3 dB at the edge tones (4.5 and 10 MHz), and either
-* slip costs 4.8 dB or more.
+* side each. A healthy part loses at most 2.4 dB at the edge tones (4.5 and 10 MHz), and either
+* slip leaves one of them 4.7 dB down or more.
 vsp1 sp t1p sin(0 12.5m 4.5meg)
 vsp2 t1p t2p sin(0 12.5m 50meg)
 vsp3 t2p t3p sin(0 12.5m 10meg)
