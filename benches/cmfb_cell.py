@@ -23,6 +23,14 @@ def instance(text, name, model):
     return tuple(float(value) for value in found[0])
 
 
+def units(text, node, model):
+    """w and l of every instance of a kit device whose first terminal is this node."""
+    found = re.findall(rf"(?mi)^x\S+\s+{node}\s+\S+\s+{model}\s+w=([\d.]+)\s+l=([\d.]+)", text)
+    if not found:
+        raise SystemExit(f"cmfb_cell: no {model} on node {node}")
+    return [tuple(float(value) for value in pair) for pair in found]
+
+
 def mim_ff(width, length):
     """cap_mim_m3_1 at typical: 2 fF/um^2 and 0.19 fF/um of edge, 25 nm lost at each side's edge."""
     width, length = width - 0.025, length - 0.025
@@ -33,8 +41,8 @@ def check_load():
     """The deck's load must be a third of C1 behind three times its resistor, as nepta_lpf has them."""
     biquad = (ROOT / "spice" / "nepta_lpf.spice").read_text()
     deck = (ROOT / "benches" / "cmfb_cell.sp").read_text()
-    capacitance = mim_ff(*instance(deck, "xcp", "sky130_fd_pr__cap_mim_m3_1")) / mim_ff(
-        *instance(biquad, "xc1p", "sky130_fd_pr__cap_mim_m3_1"))
+    capacitance = (sum(mim_ff(*size) for size in units(deck, "cp", "sky130_fd_pr__cap_mim_m3_1"))
+                   / sum(mim_ff(*size) for size in units(biquad, "c1p", "sky130_fd_pr__cap_mim_m3_1")))
     width, length = instance(deck, "xrp", "sky130_fd_pr__res_generic_po")
     biquad_width, biquad_length = instance(biquad, "xr1p", "sky130_fd_pr__res_generic_po")
     resistance = (length / width) / (biquad_length / biquad_width)

@@ -26,18 +26,21 @@ iprobe 0 cmc dc 0 ac 0
 * Node X carries the CMFBs of G1, G2 and G4 on one capacitance, so each of them sees a third of
 * it: the loop at X has three times the gain of a loop at Y and crosses unity highest (at 67 MHz
 * against 15 MHz at Y with the sampler in hold, high range, code 15, tt). The cell therefore
-* drives a third of X a side: C1 at a third of its area behind three times its 175 Ohm, and a
+* drives a third of X a side: two of C1's six units behind three times its 175 Ohm, and a
 * third of the wire. cmfb_cell.py refuses the run when C1 in nepta_lpf no longer matches.
 * The inputs sit at vcm, as G1's do. G2's inputs sit on X, where the current that its tail
 * capacitance draws closes a second, positive common-mode path, so the filter's own cmfb bench
 * reads up to 9 degrees less at X than this one (ss, -40 C). Tying this cell's inputs to its
 * outputs would weigh that path three times over.
-xcp cp 0 sky130_fd_pr__cap_mim_m3_1 w=35.73 l=35.73 mult=1
-xcn cn 0 sky130_fd_pr__cap_mim_m3_1 w=35.73 l=35.73 mult=1
+xcp0 cp 0 sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+xcp1 cp 0 sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+xcn0 cn 0 sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+xcn1 cn 0 sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
 xrp outp cp sky130_fd_pr__res_generic_po w=2 l=21 mult=1
 xrn outn cn sky130_fd_pr__res_generic_po w=2 l=21 mult=1
 cw_outp outp 0 10f
 cw_outn outn 0 10f
+cw_cmc cmc 0 10f
 cw_cp cp 0 2f
 cw_cn cn 0 2f
 * mirror diode nodes, unshared as in G2 and G3

@@ -230,11 +230,47 @@ at code 0, high range, 200 mVpp, since vcp left only 0.3 V across the units. The
 L = 3, which leaves 0.35 V, and the worst at ss is +12 mV (a CMFB tail at code 15).
 
 At ff and 125 C the cascodes of the wide-swing mirror diodes are in triode in every cell and case
-(-463 mV). The cascode's drain-source voltage is the diode's Vsg less the 0.35 V that vcp leaves
-across the diode, and the hot fast lvt diode's Vsg falls below that. The copy still holds (the
-output common mode stays within 20 mV in the function bench at ff), but the row is missed and
-stays open in ``signoff/pending``. A diode cascode biased from the diode itself, rather than from
-vcp, is the fix to try next.
+(-463 mV on the extracted cells, ``signoff sim signoff/nepta.toml headroom --corner ff``). The
+copy still holds (the output common mode stays within 20 mV in the function bench at ff), but the
+row is missed.
+
+Headroom at ff
+--------------
+
+The wide-swing diode needs its Vsg to cover its own Vdsat and its cascode's. At ff and 125 C the
+lvt pfet's threshold is about 0.12 V, and at code 15 (106 uA with the PTAT reference) the diode's
+Vsg is 0.63 V against Vdsat of 0.47 V for the diode and 0.37 V for the cascode, so the stack has
+no room whatever sets vcp. Three attempts are recorded in ``doc/records`` (schematic gm_cell,
+operating point, vcp from an ideal source swept over every level a bias could give):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ff 125 C, code 0
+     - ff 125 C, code 15
+     - Cost
+   * - 1: any vcp, sizes as committed
+     - -57 mV
+     - -105 mV
+     - none
+   * - 2: diode cascode W 96, L 0.5
+     - -63 mV
+     - -110 mV
+     - the units, with their own cascodes, then limit
+   * - 3: diode and units W 20, L 1, all cascodes W 96, L 0.5
+     - +37 mV
+     - +29 mV
+     - the mirror's lag at 11 MHz doubles (4.8 to 10.3 deg at ss, 7.4 to 17.5 at ff), and the
+       right vcp moves 0.32 V between codes
+
+Attempt 3 opens 30 to 50 mV at the quiescent point only, before the row's tones, and with an
+ideal vcp that no bias tracks to that precision. Its mirror pole would take the high range's
+phase spread over corners from 2.6 to 7.2 degrees. Removing the diode cascodes saturates the
+diode but loses the copy: G falls 26% at ss and 12% at ff, code 0. The row therefore stays unmet
+at ff with its figure, marked out of reach with these records. At ss it holds (+12 mV, a CMFB tail
+at code 15). At ff and code 15 the CMFB tails also sit 71 mV under Vdsat at the quiescent point,
+which is the same cause as the output common mode rising with the code.
 
 Trim decoder glitch on a live range switch
 ------------------------------------------

@@ -149,9 +149,10 @@ fault that is not built yet is listed in ``signoff/pending``.
        at 30 um a side and its KLayout deck flags capm.6 above 40 um, so they cannot be drawn as
        netlisted (the first cut's 44 um squares had the same fault).
      - medium
-     - Not fixed yet: the capacitors are not drawn. The fix is repeated units of at most 30 um,
-       for example six and nine of 25.7 um, with C2's MIM part kept at 2 C1 less the sampler.
-     - open; the capacitor bank's drawing and the cutoff, noise and cmfb_pm rows after it
+     - C1 is now six units of 25.22 um and C2 nine of 24.9 um, each a separate instance with the
+       capacitance of the square it replaces (7.72 and 11.29 pF at typical). The cmfb_cell load
+       is two of C1's units. The capacitors are not drawn yet.
+     - rows cutoff, noise and cmfb_pm on the units; cmfb_pm_cell
    * - R-2
      - The sink degeneration is about 1 kOhm (0.98 kOhm in the schematic's model, 0.88 kOhm
        extracted), not the 1.4 kOhm first stated, so gm R is about 0.26 and the drop 20 mV. The
@@ -165,9 +166,10 @@ fault that is not built yet is listed in ``signoff/pending``.
        the two pins are 57 to 105 um apart (5 to 10 fF), while the worst CMFB loop keeps about
        52 degrees as extracted.
      - low
-     - Not fixed yet. The fix is a wire estimate on cm1 to cm4 in nepta_lpf, or the cmfb pin
-       moved beside the cmc track.
-     - open; row cmfb_pm at ss and -40 C
+     - nepta_lpf carries 10 fF on each of cm1 to cm4, and the cmfb_cell deck the same on its cmc.
+       cmfb_pm_cell went from 60.5 to 59.9 degrees at ff and -40 C
+       (``signoff sim signoff/gm_cell.toml cmfb_cell --corner ff --at temp=-40``).
+     - rows cmfb_pm and cmfb_pm_cell
    * - R-4
      - Four gm_cells (45864 um2) and the MIM capacitors (18938 um2) take 0.065 mm2 before the DAC,
        the decoder and the wiring, over the 0.05 mm2 of the plan. The MIMs cannot lie over the

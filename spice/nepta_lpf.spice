@@ -23,10 +23,41 @@ xg4 outn outp xp xn d14p d14n vcm cm4 cm4 ib4 rng rng_b vdd vss gm_cell
 * integrating capacitors, top plate on the signal
 * C1 = 7.7 pF a side. C2 = 11.3 pF plus the 4 pF sampler, so C2 = 2 C1 and Q = 0.71.
 * Twice the first cut's, with twice the current, for noise.
-xc1p c1p vss sky130_fd_pr__cap_mim_m3_1 w=62 l=62 mult=1
-xc1n c1n vss sky130_fd_pr__cap_mim_m3_1 w=62 l=62 mult=1
-xc2p c2p vss sky130_fd_pr__cap_mim_m3_1 w=75 l=75 mult=1
-xc2n c2n vss sky130_fd_pr__cap_mim_m3_1 w=75 l=75 mult=1
+* Units of at most 30 um a side, since the kit's MIM generator stops there: C1 is six of 25.22 um
+* (7.72 pF) and C2 nine of 24.9 um (11.29 pF), the values of the single squares that they replace.
+xc1p0 c1p vss sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+xc1p1 c1p vss sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+xc1p2 c1p vss sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+xc1p3 c1p vss sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+xc1p4 c1p vss sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+xc1p5 c1p vss sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+
+xc1n0 c1n vss sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+xc1n1 c1n vss sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+xc1n2 c1n vss sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+xc1n3 c1n vss sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+xc1n4 c1n vss sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+xc1n5 c1n vss sky130_fd_pr__cap_mim_m3_1 w=25.22 l=25.22 mult=1
+
+xc2p0 c2p vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2p1 c2p vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2p2 c2p vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2p3 c2p vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2p4 c2p vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2p5 c2p vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2p6 c2p vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2p7 c2p vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2p8 c2p vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+
+xc2n0 c2n vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2n1 c2n vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2n2 c2n vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2n3 c2n vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2n4 c2n vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2n5 c2n vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2n6 c2n vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2n7 c2n vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
+xc2n8 c2n vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=1
 
 * phase lead under each capacitor, about 175 and 120 Ohm of poly
 * The mirror's pole near 170 MHz lags each integrator by 7 degrees at 20 MHz, which raised the
@@ -51,6 +82,11 @@ cw_d2p d2p vss 5f
 cw_d2n d2n vss 5f
 cw_d3p d3p vss 5f
 cw_d3n d3n vss 5f
+* cmfb pin to cmc pin, up to 105 um apart in the drawn cell
+cw_cm1 cm1 vss 10f
+cw_cm2 cm2 vss 10f
+cw_cm3 cm3 vss 10f
+cw_cm4 cm4 vss 10f
 cw_ib1 ib1 vss 15f
 cw_ib2 ib2 vss 15f
 cw_ib3 ib3 vss 15f
