@@ -10,10 +10,11 @@ integrates X onto Y, and G4 feeds Y back to X. With all four equal,
    H(s) = \frac{G^2}{s^2 C_1 C_2 + s C_2 G + G^2}, \qquad
    \omega_0 = \frac{G}{\sqrt{C_1 C_2}}, \qquad Q = \sqrt{C_1 / C_2}.
 
-C1 is a 7.7 pF MIM capacitor a side. C2 is an 11.3 pF MIM capacitor plus the 4 pF a side of the
-ADC's sampling stage, so Q is about 0.71 and the -3 dB frequency equals f0. The cutoff is set by G,
-and G by the bias current, which the trim code scales. The capacitors are twice what the plan
-budgeted, with twice the current, because the input noise power falls as 1/C at a fixed cutoff.
+C1 is 7.7 pF of MIM a side (six units of 25.22 um). C2 is 11.3 pF of MIM (nine units of 24.9 um)
+plus the 4 pF a side of the ADC's sampling stage, so Q is about 0.71 and the -3 dB frequency
+equals f0. The units stay under the 30 um that the kit's MIM generator draws. The cutoff is set
+by G, and G by the bias current, which the trim code scales. The capacitors are twice the first
+cut's, with twice the current, because the input noise power falls as 1/C at a fixed cutoff.
 
 Each capacitor sits under a poly resistor (175 Ohm under C1, 120 Ohm under C2, a 1.3 ns zero). The OTA's mirror pole lags each integrator by
 about 7 degrees at 20 MHz, which raises Q, and the zero of the resistor and the capacitor gives
