@@ -109,8 +109,9 @@ fault that is not built yet is listed in ``signoff/pending``.
      - The headroom deck reads one half of G1 at a quiescent point with 35 mV of DC input.
      - high
      - The bench reads every signal-path device of the four cells, both halves, over a tone at the
-       THD rows' swings, at ss and at ff.
-     - row headroom
+       THD rows' swings, at ss and at ff. At ff and 125 C the wide-swing diode cascodes cannot
+       saturate (design notes, headroom at ff).
+     - row headroom: met at ss, unmet at ff and recorded out of reach
    * - DR-16
      - Rows with samples run at the typical corner alone, so DC gain and THD were never judged at
        ss and ff.
