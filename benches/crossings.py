@@ -1,125 +1,332 @@
 #!/usr/bin/env python3
-"""Crossing sweep: the function and headroom benches at every process corner, temperature end and supply end."""
+"""Crossings outside CI: benches at process, temperature, supply and passive ends beyond the sign-off corners."""
 
 import argparse
 import csv
-import itertools
+import os
 import re
 import subprocess
 import sys
+import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "signoff" / "nepta.toml"
-LIMITS = ROOT / "signoff" / "nepta.limits.toml"
-BENCHES = ("function", "headroom")
+CONFIG = Path("signoff/nepta.toml")
+LIMITS = Path("signoff/nepta.limits.toml")
+
+# the sweep: function and headroom at every process corner, temperature end and supply end
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPS = (-40, 125)
 SUPPLIES = (1.62, 1.98)
-COLUMNS = ("process", "temp", "vdd", "row", "value", "unit", "status", "note")
+SWEEP_BENCHES = ("function", "headroom")
+
+# each block's shortest bench at the crossings that the specification's ranges allow
+BLOCK_BENCHES = ("gm_cell", "bias_dac", "headroom", "function", "cmfb", "cutoff")
+BLOCK_CROSSINGS = (("ss", -40, 1.62), ("ff", 125, 1.62), ("ss_rc_low", 27, 1.8), ("ff_rc_high", 27, 1.8))
+
+# Corners that the sign-off lacks. sf and fs take the typical resistors and capacitors, and the two
+# passive crossings put the transistors against the opposite resistor and capacitor corner.
+ADDED_CORNERS = {
+    "sf": {"process": "sf"},
+    "fs": {"process": "fs"},
+    "ss_rc_low": {"process": "ss", "res": "low", "cap": "low"},
+    "ff_rc_high": {"process": "ff", "res": "high", "cap": "high"},
+}
+
+# longest first, so that the last runs are short ones
+COST_ORDER = ("function", "bias_dac", "cmfb", "cutoff", "headroom", "gm_cell")
+
+ROW_LINE = re.compile(r"^row (?P<name>\S+), (?P<status>[^:]+): (?P<rest>.*)$")
+JUDGED = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^()]*?))? \((?P<limit>[^)]*)\) at (?P<where>.+)$")
+FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
+EXTRACTED_LINE = "* gm_cell, extracted by Magic"
+COLUMNS = ("process", "passives", "temp", "vdd", "bench", "row", "figure", "value", "unit", "limit", "status", "note",
+           "command")
 
 
-def configuration(folder):
-    """A configuration that includes the project's and adds the processes that its corners lack.
-
-    The added corners take the typical resistors and capacitors; temperature and supply come from
-    each run's --at.
-    """
-    present = {corner["process"] for corner in tomllib.loads(LIMITS.read_text())["corner"]}
-    lines = [f'include = "{CONFIG.relative_to(ROOT)}"']
-    for process in PROCESSES:
-        if process not in present:
-            lines += ["", "[[corner]]", f'name = "{process}"', f'process = "{process}"', "vdd = 1.8", "temp = 27"]
-    path = folder / "crossings.toml"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+class CrossingError(Exception):
+    pass
 
 
-def corner_names():
-    names = {corner["process"]: corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]}
-    return {process: names.get(process, process) for process in PROCESSES}
+@dataclass(frozen=True)
+class Case:
+    corner: str
+    temp: float
+    vdd: float
+    bench: str
+
+    @property
+    def folder(self):
+        return Path("build/crossings") / f"{self.corner}_{self.temp:g}_{self.vdd:g}" / self.bench
 
 
-def table(path):
-    """Rows of signoff's spec/table.md as dicts keyed by its header."""
-    lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
-    if len(lines) < 2:
-        raise ValueError(f"{path} holds no table")
-    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
-    header = cells[0]
-    return [dict(zip(header, row)) for row in cells[2:]]
+def corners():
+    """{name: corner} of the sign-off's corners and the added ones."""
+    found = {entry["name"]: entry for entry in tomllib.loads((ROOT / LIMITS).read_text())["corner"]}
+    for name, keys in ADDED_CORNERS.items():
+        if name in found:
+            raise CrossingError(f"{LIMITS} already has a corner {name}")
+        found[name] = {"name": name, **keys}
+    return found
 
 
-def worst_device(out):
-    found = []
-    for log in sorted(out.glob("spec/headroom/*/post.log")):
-        match = re.search(r"^worst device: (.+)$", log.read_text(errors="replace"), re.MULTILINE)
-        if match:
-            found.append(match[1])
-    return "; ".join(found)
+def sweep_corner(process):
+    """The corner that the sweep runs a process at: the sign-off's own where it has one."""
+    signed = {entry["process"]: entry["name"] for entry in tomllib.loads((ROOT / LIMITS).read_text())["corner"]}
+    return signed.get(process, process)
 
 
-def crossing(config, process, temp, vdd, out, cores):
-    """Run both benches at one crossing and return its CSV rows, failures included."""
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), *BENCHES, "--corner", corner_names()[process],
-               "--at", f"temp={temp}", "--at", f"vdd={vdd}", "-j", str(cores), "--out", str(out.relative_to(ROOT))]
-    print(" ".join(command), flush=True)
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out.parent / f"{out.name}.log").write_text(done.stdout + done.stderr)
-    where = dict(process=process, temp=temp, vdd=vdd)
-    summary = out / "spec" / "table.md"
-    if not summary.exists():
-        reason = (done.stderr or done.stdout).strip().splitlines()
-        return [dict(where, row="-", value="", unit="", status="not run", note=reason[-1] if reason else f"exit {done.returncode}")]
-    notes = {"headroom": worst_device(out)}
-    return [dict(where, row=entry["Row"], value=entry["Worst"], unit=entry["Unit"], status=entry["Status"],
-                 note=notes.get(entry["Row"], "")) for entry in table(summary)]
+def all_cases():
+    cases = [Case(sweep_corner(process), temp, vdd, bench)
+             for process in PROCESSES for temp in TEMPS for vdd in SUPPLIES for bench in SWEEP_BENCHES]
+    for corner, temp, vdd in BLOCK_CROSSINGS:
+        cases += [Case(corner, temp, vdd, bench) for bench in BLOCK_BENCHES if Case(corner, temp, vdd, bench) not in cases]
+    return cases
 
 
-def parse_crossings(texts):
-    """process:temp:vdd triples, or the whole sweep when none is given."""
+def chosen_cases(texts, benches=()):
+    """The cases of the CORNER:TEMP:VDD crossings named, or every case, for these benches or all."""
+    cases = [case for case in all_cases() if not benches or case.bench in benches]
+    if not cases:
+        raise CrossingError(f"no case runs {', '.join(benches)}")
     if not texts:
-        return list(itertools.product(PROCESSES, TEMPS, SUPPLIES))
+        return cases
     chosen = []
     for text in texts:
         parts = text.split(":")
-        if len(parts) != 3 or parts[0] not in PROCESSES:
-            raise SystemExit(f"crossings: '{text}' is not PROCESS:TEMP:VDD with PROCESS one of {', '.join(PROCESSES)}")
-        chosen.append((parts[0], float(parts[1]), float(parts[2])))
+        try:
+            corner, temp, vdd = parts[0], float(parts[1]), float(parts[2])
+        except (IndexError, ValueError):
+            raise CrossingError(f"'{text}' is not CORNER:TEMP:VDD") from None
+        found = [case for case in cases if (case.corner, case.temp, case.vdd) == (corner, temp, vdd)]
+        if len(parts) != 3 or not found:
+            raise CrossingError(f"'{text}' is no crossing of the sweep")
+        chosen += [case for case in found if case not in chosen]
     return chosen
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="crossings.py")
-    parser.add_argument("--csv", default="doc/crossings.csv")
-    parser.add_argument("--folder", default="build/crossings")
-    parser.add_argument("--cores", type=int, default=2)
-    parser.add_argument("crossings", nargs="*", help="PROCESS:TEMP:VDD, default every crossing")
-    args = parser.parse_args(argv)
+def configuration(folder):
+    """A configuration that includes the project's and adds the corners that it lacks."""
+    lines = [f'include = "{CONFIG}"']
+    for name, keys in ADDED_CORNERS.items():
+        lines += ["", "[[corner]]", f'name = "{name}"'] + [f'{key} = "{value}"' for key, value in keys.items()]
+        lines += ["vdd = 1.8", "temp = 27"]
+    path = folder / "crossings.toml"
+    path.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["signoff", "validate", str(path.relative_to(ROOT))], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CrossingError(f"signoff refuses {path}: {(done.stdout + done.stderr).strip()}")
+    return path
 
-    folder = ROOT / args.folder
+
+def command(config, case, jobs=1):
+    return ["signoff", "sim", str(config.relative_to(ROOT)), case.bench, "--corner", case.corner,
+            "--at", f"temp={case.temp:g}", "--at", f"vdd={case.vdd:g}", "--samples", "0", "-j", str(jobs),
+            "--out", str(case.folder)]
+
+
+def spec_rows():
+    """{row name: row} of the configuration, limits included."""
+    rows = {}
+    for path in (ROOT / LIMITS, ROOT / CONFIG):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def outside(row, case):
+    """Why a row's own temperature or supply list leaves this case out, or None."""
+    conditions = row.get("at", {})
+    for key, value, unit in (("temp", case.temp, "C"), ("vdd", case.vdd, "V")):
+        allowed = conditions.get(key)
+        if allowed is None:
+            continue
+        allowed = allowed if isinstance(allowed, list) else [allowed]
+        if not any(abs(float(level) - value) < 1e-9 for level in allowed):
+            return f"the row is defined at {', '.join(f'{level:g}' for level in allowed)} {unit}"
+    return None
+
+
+def parse_output(text, bench):
+    """The rows that signoff judged and the figures that the bench printed, from signoff sim's output."""
+    rows, figures = [], {}
+    for line in text.splitlines():
+        if line.startswith(f"{bench} "):
+            figures.update((name, float(value)) for name, value in FIGURE.findall(line.split(":", 1)[-1]))
+        match = ROW_LINE.match(line)
+        if not match:
+            continue
+        status, rest = match["status"], match["rest"]
+        if status.startswith(("met", "missed")):
+            judged = JUDGED.match(rest.split(";")[0])
+            if not judged:
+                raise CrossingError(f"unparsed row line: {line}")
+            rows.append(dict(row=match["name"], value=judged["value"], unit=judged["unit"] or "",
+                             limit=judged["limit"], status=status.split()[0], note=""))
+        else:
+            rows.append(dict(row=match["name"], value="", unit="", limit="", status=status, note=rest))
+    return rows, figures
+
+
+def notes(folder):
+    """The lines of a run's bench logs that name its worst case."""
+    found = []
+    for log in sorted(folder.glob("spec/*/*/*.log")):
+        if log.name in ("command.log", "post.log"):
+            found += re.findall(r"^(worst .+)$", log.read_text(errors="replace"), re.MULTILINE)
+    return "; ".join(found)
+
+
+def extracted(folder):
+    """Whether every simulation of the run had gm_cell as extracted."""
+    netlists = list(folder.glob("spec/*/*/cells.spice"))
+    return bool(netlists) and all(EXTRACTED_LINE in path.read_text().splitlines()[:3] for path in netlists)
+
+
+def run_case(config, case, corner):
+    line = command(config, case)
+    folder = ROOT / case.folder
+    started = time.monotonic()
+    done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
-    config = configuration(folder)
-    chosen = parse_crossings(args.crossings)
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    output = done.stdout + done.stderr
+    (folder / "sim.log").write_text(output)
+    minutes = (time.monotonic() - started) / 60
+    passives = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap") if key in corner) or "typical"
+    where = dict(process=corner["process"], passives=passives, temp=f"{case.temp:g}", vdd=f"{case.vdd:g}",
+                 bench=case.bench, command=" ".join(line))
+    print(f"{case.folder}: exit {done.returncode}, {minutes:.1f} min", flush=True)
+    try:
+        return [dict(where, **row) for row in case_rows(case, done, folder)]
+    except (CrossingError, KeyError, ValueError, OSError) as error:
+        return [dict(where, row="-", figure="", value="", unit="", limit="", status="error",
+                     note=f"{type(error).__name__}: {error}")]
 
-    rows = []
-    for process, temp, vdd in chosen:
-        out = folder / f"{process}_{temp:g}_{vdd:g}"
-        rows += crossing(config, process, temp, vdd, out, args.cores)
 
-    path = ROOT / args.csv
+def case_rows(case, done, folder):
+    """The CSV rows of one finished signoff sim run, without the case's own columns."""
+    rows, figures = parse_output(done.stdout, case.bench)
+    if not rows:
+        said = [line for line in (done.stdout + done.stderr).strip().splitlines() if not line.startswith("Not a sign-off")]
+        raise CrossingError(said[-1] if said else f"signoff exited with {done.returncode} and judged no row")
+    if not extracted(folder):
+        raise CrossingError("gm_cell was not simulated as extracted")
+
+    definitions = spec_rows()
+    found = []
+    for row in rows:
+        definition = definitions[row["row"]]
+        row = dict(row, figure=definition["figure"].split(".", 1)[1])
+        reason = outside(definition, case)
+        if reason:
+            row = dict(row, status="not applicable", note=f"{reason}; signoff: {row['status']}")
+        found.append(row)
+    # figures whose rows run over mismatch samples only, which --samples 0 leaves out
+    judged = {definitions[row["row"]]["figure"] for row in rows}
+    for name, row in definitions.items():
+        bench, figure = row["figure"].split(".", 1)
+        if bench != case.bench or row["figure"] in judged or "samples" not in row:
+            continue
+        judged.add(row["figure"])
+        value = figures.get(figure)
+        found.append(dict(row=name, figure=figure, value="" if value is None else f"{value:g}", unit=row.get("unit", ""),
+                          limit="", status="not judged", note="the row runs over mismatch samples"))
+    worst = notes(folder)
+    if worst:
+        found = [dict(row, note="; ".join(filter(None, [row["note"], worst]))) for row in found]
+    return found
+
+
+def case_summary(rows):
+    """(figures, status) of one case's rows for the documents' table."""
+    counted = [row for row in rows if row["status"] not in ("not applicable", "not judged")]
+    # function_tt and function judge one figure, which is shown once
+    shown = {}
+    for row in counted:
+        if row["value"]:
+            shown.setdefault(row["figure"], f"{row['figure']} {row['value']} {row['unit']}".rstrip())
+    figures = ", ".join(shown.values())
+    failed = [row for row in counted if row["status"] != "met"]
+    if not failed:
+        return figures, "met"
+    return figures, "; ".join(f"{row['row']} {row['status']}" + (f" ({row['note']})" if not row["value"] else "")
+                              for row in failed)
+
+
+def rst_table(rows):
+    """One row a case: process, temperature, supply, bench, figures and status, command."""
+    cases = {}
+    for row in rows:
+        cases.setdefault(tuple(row[key] for key in ("process", "passives", "temp", "vdd", "bench", "command")), []).append(row)
+    lines = [".. list-table::", "   :header-rows: 1", "",
+             "   * - process", "     - temperature", "     - supply", "     - bench", "     - figures", "     - status",
+             "     - command"]
+    for (process, passives, temp, vdd, bench, line), found in cases.items():
+        figures, status = case_summary(found)
+        process = process if passives == "typical" else f"{process} ({passives})"
+        lines += [f"   * - {process}", f"     - {temp} C", f"     - {vdd} V", f"     - {bench}", f"     - {figures or '-'}",
+                  f"     - {status}", f"     - ``{line}``"]
+    return "\n".join(lines) + "\n"
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                             text=True).stdout.split("\n")
+    changed = [line[3:] for line in changed if line.strip()]
+    return f"{head or 'unknown'}" + (f" with local changes in {', '.join(changed)}" if changed else "")
+
+
+def write_csv(path, rows, argv):
     with open(path, "w", newline="") as stream:
-        stream.write(f"# command: make crossings ({' '.join(['benches/crossings.py', *(argv or sys.argv[1:])])})\n")
-        stream.write(f"# commit: {commit or 'unknown'}\n")
-        stream.write("# schematic, function and headroom benches; values are each row's worst at the crossing\n")
+        under_make = "make crossings, which runs " if os.environ.get("MAKELEVEL") else ""
+        stream.write(f"# command: {under_make}{' '.join(['benches/crossings.py', *argv])}\n")
+        stream.write(f"# commit: {commit()}\n")
+        stream.write("# gm_cell as extracted by Magic in every bench, bias_dac and trim_dec from their schematics; "
+                     "each row's worst over its run, as signoff sim printed it\n")
         writer = csv.DictWriter(stream, COLUMNS)
         writer.writeheader()
         writer.writerows(rows)
-    failed = [row for row in rows if not row["status"].startswith("met")]
-    print(f"crossings: {len(chosen)} crossings, {len(rows)} rows, {len(failed)} not met; written to {args.csv}")
-    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="crossings.py")
+    parser.add_argument("--csv", default="doc/crossings.csv")
+    parser.add_argument("--jobs", type=int, default=3, help="signoff sim runs at a time, each one ngspice")
+    parser.add_argument("--rst", default="build/crossings/crossings.rst")
+    parser.add_argument("--bench", action="append", default=[], help="only this bench, default all")
+    parser.add_argument("crossings", nargs="*", help="CORNER:TEMP:VDD, default every crossing")
+    args = parser.parse_args(argv)
+
+    try:
+        cases = chosen_cases(args.crossings, args.bench)
+        folder = ROOT / "build" / "crossings"
+        folder.mkdir(parents=True, exist_ok=True)
+        config = configuration(folder)
+        known = corners()
+    except CrossingError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+
+    order = sorted(cases, key=lambda case: COST_ORDER.index(case.bench))
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = dict(zip(order, pool.map(lambda case: run_case(config, case, known[case.corner]), order)))
+    rows = [row for case in cases for row in results[case]]
+
+    write_csv(ROOT / args.csv, rows, argv)
+    (ROOT / args.rst).write_text(rst_table(rows))
+    counted = [row for row in rows if row["status"] not in ("not applicable", "not judged")]
+    failed = [row for row in counted if row["status"] != "met"]
+    print(f"crossings: {len(cases)} cases, {len(counted)} rows judged, {len(failed)} not met; "
+          f"written to {args.csv} and {args.rst}")
+    for row in failed:
+        print(f"  {row['process']} ({row['passives']}), {row['temp']} C, {row['vdd']} V, {row['bench']}: "
+              f"{row['row']} {row['status']} {row['value']} {row['unit']} {row['note']}".rstrip())
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

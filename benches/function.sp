@@ -23,6 +23,10 @@ vsn2 t1n t2n sin(0 -12.5m 50meg)
 vsn3 t2n t3n sin(0 -12.5m 10meg)
 vsn4 t3n vref sin(0 -12.5m 200meg)
 
+* KLU factors the whole IP's matrix in a third of the default solver's time. The 0.4 ns step
+* stays: at 0.8 ns the high range's rejection moved by 1.3 dB, because the 200 MHz tone then has
+* only six points a period.
+.option klu
 .save v(outp) v(outn) v(sp) v(sn)
 .tran 0.4n 7.05u 0 0.4n uic
 

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from nepta import headroom, raw, worst
-from nepta.bench import Run, deck
+from nepta.bench import Run, deck, pin_commands
 from nepta.devices import transistors
 from nepta.ngspice import run as ngspice_run
 
@@ -23,20 +23,32 @@ VCM, STATE_BAND = 0.9, 0.1
 STATE_NODES = ("v(outp)", "v(outn)", "v(xip.xp)", "v(xip.xn)")
 LATCHED_MV = -1000
 
+# The pins are set by altering their sources, since an alterparam and reset would reload the whole
+# IP for each case. KLU factors its matrix faster, and noopiter skips the direct Newton step that
+# fails on every operating point of the IP before gmin stepping finds it. No tolerance changes.
+OPTIONS = ".option klu noopiter"
 
-def case_lines(devices, code, band, swing):
+# 100 points a period find each device's least margin within 0.02 mV of 200 points (tt, code 15,
+# high range, 200 mVpp), well inside ngspice's own accuracy on a drain voltage.
+POINTS_PER_PERIOD = 100
+
+
+def save_lines(devices):
+    saved = [device.parameter(cell, name) for cell in CELLS for device in devices for name in ("vds", "vdsat", "id")]
+    lines = [f"save {' '.join(saved[k:k + 24])}" for k in range(0, len(saved), 24)]
+    return lines + [f"save {' '.join(STATE_NODES)}"]
+
+
+def case_lines(vdd, code, band, swing):
     # The THD rows' swings: 1 MHz in the low range, 10 MHz (inside the passband at both codes)
     # in the high range. Each case starts from its own operating point.
     tone = 1e6 + 9e6 * band
     amplitude = swing / 4000
-    saved = [device.parameter(cell, name) for cell in CELLS for device in devices for name in ("vds", "vdsat", "id")]
-    lines = [f"alterparam code_lo = {code}", f"alterparam code_hi = {code}", f"alterparam range_hi = {band}", "reset"]
-    lines += [f"save {' '.join(saved[k:k + 24])}" for k in range(0, len(saved), 24)]
-    lines += [f"save {' '.join(STATE_NODES)}",
-              f"alter @vsp[sin] = [ 0 {amplitude} {tone} ]", f"alter @vsn[sin] = [ 0 {-amplitude} {tone} ]",
-              f"tran {1 / (200 * tone)} {0.5e-6 + 1 / tone} 0 {1 / (200 * tone)}",
-              f"write headroom_{code}_{band}_{swing}.raw", "destroy all"]
-    return lines
+    step = 1 / (POINTS_PER_PERIOD * tone)
+    return [*pin_commands(vdd, code, code, band).splitlines(),
+            f"alter @vsp[sin] = [ 0 {amplitude} {tone} ]", f"alter @vsn[sin] = [ 0 {-amplitude} {tone} ]",
+            f"tran {step} {0.5e-6 + 1 / tone} 0 {step}",
+            f"write headroom_{code}_{band}_{swing}.raw", "destroy all"]
 
 
 def conducting(plot, devices):
@@ -52,14 +64,24 @@ def conducting(plot, devices):
     return found
 
 
+def describe(path, devices):
+    """A device path with its model and nets, since Magic numbers the devices of an extracted cell."""
+    for cell in CELLS:
+        for device in devices:
+            if path == f"{cell}.{device.path}":
+                return f"{path} ({device.model}, drain {device.drain}, gate {device.gate}, source {device.source})"
+    return path
+
+
 def main():
     run = Run.from_environment()
     devices = [device for device in transistors(run.netlist, "gm_cell") if device.gate not in SWITCH_GATES]
-    lines = ["vsp sp vref dc 0 sin(0 0 1meg)", "vsn sn vref dc 0 sin(0 0 1meg)", ".control", "set num_threads=1"]
+    lines = [OPTIONS, "vsp sp vref dc 0 sin(0 0 1meg)", "vsn sn vref dc 0 sin(0 0 1meg)", ".control", "set num_threads=1",
+             *save_lines(devices)]
     for code in CODES:
         for band in BANDS:
             for swing in SWINGS:
-                lines += case_lines(devices, code, band, swing)
+                lines += case_lines(run.vdd, code, band, swing)
     ngspice_run(deck(run.header, run.netlist, lines + [".endc"], "nepta headroom"), run.folder, "headroom", timeout_s=1800)
 
     cases = {}
@@ -82,7 +104,7 @@ def main():
 
     (label, device), value = worst.pick(cases)
     print(f"sat_margin_mv = {value:.2f}")
-    print(f"worst device: {device or 'none, latched'} at {label}")
+    print(f"worst device: {describe(device, devices) if device else 'none, latched'} at {label}")
     return 0
 
 

@@ -1,0 +1,60 @@
+import importlib.util
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+PATH = Path(__file__).resolve().parent.parent / "benches" / "crossings.py"
+spec = importlib.util.spec_from_file_location("crossings", PATH)
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+OUTPUT = """\
+function ss temp=-40.0 vdd=1.62: passband_db=-2.3787, rejection_db=36.396, startup_us=1.6454
+row function, met on the schematic: 36.396 dB (at least 30) at ss temp=-40.0 vdd=1.62
+row headroom, missed on the schematic: -459.2 mV (at least 0) at ff temp=125.0 vdd=1.62
+row mirror_ratio, met: 3.999918 (at least 3.9, at most 4.1) at ss_rc_low temp=27.0 vdd=1.8
+row startup, not measured: 1 of 1 runs gave no value: at ss, ngspice stopped; see run.log
+Not a sign-off.
+"""
+
+
+def test_every_crossing_of_the_sweep_runs_both_benches():
+    cases = crossings.all_cases()
+    sweep = Counter((case.temp, case.vdd) for case in cases if case.bench == "function")
+    assert len(cases) == len(set(cases)) == 60
+    assert {corner for corner, *_ in crossings.BLOCK_CROSSINGS} <= {case.corner for case in cases}
+    assert sweep[(-40, 1.62)] == sweep[(125, 1.98)] == 5
+    for corner, temp, vdd in crossings.BLOCK_CROSSINGS:
+        benches = {case.bench for case in cases if (case.corner, case.temp, case.vdd) == (corner, temp, vdd)}
+        assert benches == set(crossings.BLOCK_BENCHES)
+
+
+def test_rows_met_missed_and_not_measured():
+    rows, figures = crossings.parse_output(OUTPUT, "function")
+    assert [row["status"] for row in rows] == ["met", "missed", "met", "not measured"]
+    assert rows[1] == dict(row="headroom", value="-459.2", unit="mV", limit="at least 0", status="missed", note="")
+    assert rows[2]["unit"] == "" and rows[2]["limit"] == "at least 3.9, at most 4.1"
+    assert "ngspice stopped" in rows[3]["note"]
+    assert figures == {"passband_db": -2.3787, "rejection_db": 36.396, "startup_us": 1.6454}
+
+
+def test_garbled_row_line_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_output("row function, met: 36.396 dB at least 30\n", "function")
+
+
+def test_rows_outside_their_own_temperature():
+    case = crossings.Case("ss", -40, 1.62, "cutoff")
+    assert crossings.outside({"at": {"temp": [27], "vdd": [1.62, 1.8, 1.98]}}, case) == "the row is defined at 27 C"
+    assert crossings.outside({"at": {"temp": [-40, 125]}}, case) is None
+    assert crossings.outside({}, case) is None
+    assert "1.8 V" in crossings.outside({"at": {"vdd": 1.8}}, case)
+
+
+def test_unknown_crossing_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.chosen_cases(["ss:27:1.8"])
+    with pytest.raises(crossings.CrossingError):
+        crossings.chosen_cases(["ss:-40"])
+    assert {case.bench for case in crossings.chosen_cases(["ff:125:1.62"])} == set(crossings.BLOCK_BENCHES)
