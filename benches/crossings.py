@@ -176,7 +176,7 @@ def notes(folder):
     found = []
     for log in sorted(folder.glob("spec/*/*/*.log")):
         if log.name in ("command.log", "post.log"):
-            found += re.findall(r"^(worst .+)$", log.read_text(errors="replace"), re.MULTILINE)
+            found += re.findall(r"^((?:worst|startup not measured) .+)$", log.read_text(errors="replace"), re.MULTILINE)
     return "; ".join(found)
 
 
@@ -224,16 +224,15 @@ def case_rows(case, done, folder):
         if reason:
             row = dict(row, status="not applicable", note=f"{reason}; signoff: {row['status']}")
         found.append(row)
-    # figures whose rows run over mismatch samples only, which --samples 0 leaves out
-    judged = {definitions[row["row"]]["figure"] for row in rows}
-    for name, row in definitions.items():
-        bench, figure = row["figure"].split(".", 1)
-        if bench != case.bench or row["figure"] in judged or "samples" not in row:
-            continue
-        judged.add(row["figure"])
-        value = figures.get(figure)
-        found.append(dict(row=name, figure=figure, value="" if value is None else f"{value:g}", unit=row.get("unit", ""),
-                          limit="", status="not judged", note="the row runs over mismatch samples"))
+    # the bench's other figures, among them those whose rows run over mismatch samples only, which
+    # --samples 0 leaves out
+    judged = {row["figure"] for row in found}
+    sampled = {row["figure"].split(".", 1)[1]: name for name, row in definitions.items()
+               if row["figure"].startswith(f"{case.bench}.") and "samples" in row}
+    for figure, value in figures.items():
+        if figure not in judged:
+            note = f"row {sampled[figure]} runs over mismatch samples" if figure in sampled else "no row"
+            found.append(dict(row="-", figure=figure, value=f"{value:g}", unit="", limit="", status="printed", note=note))
     worst = notes(folder)
     if worst:
         found = [dict(row, note="; ".join(filter(None, [row["note"], worst]))) for row in found]
@@ -242,7 +241,7 @@ def case_rows(case, done, folder):
 
 def case_summary(rows):
     """(figures, status) of one case's rows for the documents' table."""
-    counted = [row for row in rows if row["status"] not in ("not applicable", "not judged")]
+    counted = [row for row in rows if row["status"] not in ("not applicable", "printed")]
     # function_tt and function judge one figure, which is shown once
     shown = {}
     for row in counted:
@@ -319,7 +318,7 @@ def main(argv=None):
 
     write_csv(ROOT / args.csv, rows, argv)
     (ROOT / args.rst).write_text(rst_table(rows))
-    counted = [row for row in rows if row["status"] not in ("not applicable", "not judged")]
+    counted = [row for row in rows if row["status"] not in ("not applicable", "printed")]
     failed = [row for row in counted if row["status"] != "met"]
     print(f"crossings: {len(cases)} cases, {len(counted)} rows judged, {len(failed)} not met; "
           f"written to {args.csv} and {args.rst}")

@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from nepta import measure, raw, tones
 
 # windows of the deck: ramp to 1 us, low range to 5.2 us, high range after
@@ -29,7 +31,17 @@ def main():
         print(f"worst range for {name}: {band}")
 
     common = (outp + outn) / 2
-    startup = measure.settling_time(time, common, VCM, BAND, RAMP_END, SWITCH)
+    for band, window in WINDOWS.items():
+        inside = (time >= window.start) & (time <= window.stop)
+        print(f"cm_offset_{band}_mv = {1e3 * (np.mean(common[inside]) - VCM):.2f}")
+
+    # A common mode that never settles leaves startup_us unprinted, so its row fails as not
+    # measured while the gain figures above are still judged.
+    try:
+        startup = measure.settling_time(time, common, VCM, BAND, RAMP_END, SWITCH)
+    except measure.MeasureError as error:
+        print(f"startup not measured: the output common mode is outside vcm +- {1e3 * BAND:.0f} mV at the range switch, {error}")
+        return 0
     print(f"startup_us = {1e6 * startup:.4f}")
     return 0
 
