@@ -2,6 +2,10 @@ bias_dac testbench: trim law, steps, output match, swing and own current over al
 
 .include leaves.sp
 
+* Each operating point of this bench needs gmin stepping, and its direct Newton step fails after
+* hundreds of iterations first, so that step is skipped. KLU factors faster. No tolerance changes.
+.option klu noopiter
+
 .param code=0
 
 * supply and PTAT reference
@@ -11,6 +15,7 @@ bref vdd nref I=10u*(temper+273.15)/300.15
 vref nref iref 0
 
 * thermometer code, static CMOS levels through 1 kOhm
+* The control section sets each code by altering these sources, since a reset reloads the circuit.
 vt0 t0 0 {vdd*(code>0)}
 vt1 t1 0 {vdd*(code>1)}
 vt2 t2 0 {vdd*(code>2)}
@@ -87,11 +92,18 @@ let ib3 = vector(16)
 let ib4 = vector(16)
 let isup = vector(16)
 let iin = vector(16)
+let vib1 = vector(16)
+let vib2 = vector(16)
+let vib3 = vector(16)
+let vib4 = vector(16)
+let supply = @vdd[dc]
 let vsup = 0
 let k = 0
 while k < 16
-  alterparam code = $&k
-  reset
+  foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let level = const.supply * (const.k gt $b)
+    alter vt$b dc = $&level
+  end
   op
   let const.ib1[k] = i(vm1)
   let const.ib2[k] = i(vm2)
@@ -99,6 +111,10 @@ while k < 16
   let const.ib4[k] = i(vm4)
   let const.isup[k] = -i(vdd)
   let const.iin[k] = i(vref)
+  let const.vib1[k] = v(ib1)
+  let const.vib2[k] = v(ib2)
+  let const.vib3[k] = v(ib3)
+  let const.vib4[k] = v(ib4)
   let const.vsup = v(vdd)
   let k = k + 1
 end
@@ -164,15 +180,35 @@ let idd_ua = 1e6 * (isup[8] - ib1[8] - ib2[8] - ib3[8] - ib4[8])
 
 * output swing from 0.3 V to vdd - 0.45 V, at the lowest and highest code
 * The window is required at ss, -40 C and 1.62 V. Elsewhere it is printed for reference only.
-* Steps of 50 mV: every point of these sweeps needs gmin stepping, which costs about a second
-* with the gm_cell loads.
+* Steps of 50 mV: every point of these sweeps needs gmin stepping, so each sweep covers only the
+* part of the grid from -0.9 V to 0.9 V where the output can lie in the window, from one step
+* below to one step above, as placed by the output's level at the code's operating point. The
+* output rises with vm, so when the first and last points lie outside the window, every point
+* inside it was swept. Otherwise the whole grid is swept.
 let swing_pct = 0
 let window_top = vsup - 0.45
 foreach c 0 15
-  alterparam code = $c
-  reset
+  foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    let level = const.supply * ($c gt $b)
+    alter vt$b dc = $&level
+  end
   foreach o 1 2 3 4
-    dc vm{$o} -0.9 0.9 0.05
+    let levels = const.vib{$o}
+    let low = floor((1.2 - levels[$c]) / 0.05) - 1
+    let high = ceil((const.window_top + 0.9 - levels[$c]) / 0.05) + 1
+    if low < 0
+      let low = 0
+    end
+    if high > 36
+      let high = 36
+    end
+    let first = -0.9 + 0.05 * low
+    let last = -0.9 + 0.05 * high
+    dc vm{$o} $&first $&last 0.05
+    let swept = v(ib{$o})
+    if (swept[0] ge 0.3) or (swept[length(swept) - 1] le const.window_top)
+      dc vm{$o} -0.9 0.9 0.05
+    end
     let nominal = const.ib{$o}
     let inside = (v(ib{$o}) ge 0.3) * (v(ib{$o}) le const.window_top)
     let worst = 100 * vecmax(inside * abs(i(vm{$o}) / nominal[$c] - 1))

@@ -9,10 +9,8 @@ so it cannot drift from the real one.
 import re
 import sys
 
-import numpy as np
-
-from nepta import measure, raw, worst
-from nepta.bench import AC_SOURCES, ROOT, Run, checked, deck, pin_commands
+from nepta import measure, raw
+from nepta.bench import AC_SOURCES, ROOT, SOLVER, Run, checked, deck, pin_commands
 from nepta.session import Session
 
 NODES = {"x": ("1", "2", "4"), "y": ("3",)}
@@ -63,12 +61,12 @@ def main():
     run = Run.from_environment()
     biquad = run.folder / "nepta_lpf_probe.spice"
     biquad.write_text(probed_biquad())
-    text = deck(run.header, run.netlist, AC_SOURCES, "nepta cmfb loops")
+    text = deck(run.header, run.netlist, [SOLVER, *AC_SOURCES], "nepta cmfb loops")
     # the probed biquad stands in for the plain one in the fixture
     text = text.replace("\n.end\n", f'\n.include "{biquad}"\n.end\n')
     text = re.sub(r"(?m)^\.include \"(.*fixture\.sp)\"$", lambda m: fixture_with_probe(m[1], run), text)
     session = Session(text, run.folder, "cmfb")
-    phase_margins, gain_margins = {}, {}
+    loops = {}
     count = 0
     try:
         session.command("alter @vsp[acmag] = 0\nalter @vsn[acmag] = 0")
@@ -81,40 +79,19 @@ def main():
                     for injection in ("v", "i"):
                         count += 1
                         plots[injection] = loop(session, run.folder, NODES[node], injection, count)
-                    freq = plots["v"].scale.real
                     cells = NODES[node]
                     forward = sum(plots["v"][f"v(xip.cm{cell})"] for cell in cells)
                     back = sum(plots["v"][f"v(xip.cmfb{cell})"] for cell in cells)
                     through = sum(plots["i"][f"i(v.xip.vprobe{cell})"] for cell in cells)
                     voltage_ratio = -back / forward
                     current_ratio = through / (len(cells) - through)
-                    gain = measure.loop_gain(voltage_ratio, current_ratio)
                     label = f"{node}{'' if track else '_hold'}_{band}_{code}"
-                    crossings = measure.phase_margins(freq, gain)
-                    margin, crossing = measure.phase_margin(freq, gain)
-                    phase_margins[label] = margin
-                    print(f"pm_{label}_deg = {margin:.3f}")
-                    print(f"ugf_{label}_mhz = {crossing / 1e6:.3f}")
-                    print(f"crossings_{label} = {len(crossings)}")
-                    found = measure.gain_margin(freq, gain)
-                    if found is None:
-                        print(f"gm_{label}: the phase stays above -180 degrees up to {freq[-1] / 1e9:.3g} GHz")
-                    else:
-                        gain_margins[label] = found[0]
-                        print(f"gm_{label}_db = {found[0]:.3f}")
-                        print(f"f180_{label}_mhz = {found[1] / 1e6:.3f}")
+                    loops[label] = (plots["v"].scale.real, measure.loop_gain(voltage_ratio, current_ratio))
         session.command(sampler_commands(run.vdd, True))
     finally:
         session.close()
-    label, margin = worst.pick(phase_margins)
-    print(f"pm_deg = {margin:.3f}")
-    print(f"worst loop: {label}")
-    if gain_margins:
-        label, margin = worst.pick(gain_margins)
-        print(f"gm_db = {margin:.3f}")
-        print(f"worst gain margin: {label}")
-    else:
-        print("gain margin: no loop reaches -180 degrees within the sweep")
+    for line in measure.loop_report(loops):
+        print(line)
     return 0
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nepta import measure, raw, worst
+from nepta import measure, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ("lo_0", "lo_15", "hi_0", "hi_15")
@@ -54,7 +54,7 @@ def check_load():
 def main():
     check_load()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    phase_margins, gain_margins = {}, {}
+    loops = {}
     for case in CASES:
         # A latched cell, which ngspice's transient fallback can return, has no loop to read.
         levels = raw.read_plot(folder / f"cmfb_cell_{case}_op.raw")
@@ -65,32 +65,12 @@ def main():
 
         voltage = raw.read_plot(folder / f"cmfb_cell_{case}_v.raw")
         current = raw.read_plot(folder / f"cmfb_cell_{case}_i.raw")
-        freq = voltage.scale.real
         through = current["i(vprobe)"]
         gain = measure.loop_gain(-voltage["v(cmfb)"] / voltage["v(cmc)"], through / (1 - through))
+        loops[case] = (voltage.scale.real, gain)
 
-        margin, crossing = measure.phase_margin(freq, gain)
-        phase_margins[case] = margin
-        print(f"pm_{case}_deg = {margin:.3f}")
-        print(f"ugf_{case}_mhz = {crossing / 1e6:.3f}")
-        print(f"crossings_{case} = {len(measure.phase_margins(freq, gain))}")
-        found = measure.gain_margin(freq, gain)
-        if found is None:
-            print(f"gm_{case}: the phase stays above -180 degrees up to {freq[-1] / 1e9:.3g} GHz")
-        else:
-            gain_margins[case] = found[0]
-            print(f"gm_{case}_db = {found[0]:.3f}")
-            print(f"f180_{case}_mhz = {found[1] / 1e6:.3f}")
-
-    case, margin = worst.pick(phase_margins)
-    print(f"pm_deg = {margin:.3f}")
-    print(f"worst loop: {case}")
-    if gain_margins:
-        case, margin = worst.pick(gain_margins)
-        print(f"gm_db = {margin:.3f}")
-        print(f"worst gain margin: {case}")
-    else:
-        print("gain margin: no loop reaches -180 degrees within the sweep")
+    for line in measure.loop_report(loops):
+        print(line)
     return 0
 
 

@@ -4,7 +4,7 @@
 import sys
 
 from nepta import measure
-from nepta.bench import TARGETS, Filter, Run, trimmed_codes
+from nepta.bench import TARGETS, Run, trimmed
 
 
 def error_pct(frequency, band):
@@ -13,15 +13,18 @@ def error_pct(frequency, band):
 
 def main():
     run = Run.from_environment()
-    codes = trimmed_codes(run)
-
-    with Filter(run.header, run.netlist, run.folder, "cutoff", run.vdd) as circuit:
+    circuit, codes = trimmed(run, "cutoff")
+    with circuit:
         for band, result in codes.items():
             print(f"code_{band} = {result.code}")
-            for label, code in (("", result.code), ("8", 8)):
+            # one sweep serves both figures where the trim picked code 8
+            figures = {}
+            for code in dict.fromkeys((result.code, 8)):
                 circuit.set(code_lo=code, code_hi=code, range_hi=int(band == "hi"))
                 freq, response = circuit.response(TARGETS[band] / 100, TARGETS[band] * 3, 200, "dec")
-                print(f"fc_{band}{label}_err_pct = {error_pct(measure.cutoff(freq, response), band):.4f}")
+                figures[code] = error_pct(measure.cutoff(freq, response), band)
+            print(f"fc_{band}_err_pct = {figures[result.code]:.4f}")
+            print(f"fc_{band}8_err_pct = {figures[8]:.4f}")
     return 0
 
 

@@ -4,13 +4,13 @@
 import sys
 
 from nepta import measure
-from nepta.bench import Run, measured, trimmed_codes
+from nepta.bench import Run, trimmed
 
 
 def main():
     run = Run.from_environment()
-    codes = trimmed_codes(run)
-    with measured(run, "dcgain") as circuit:
+    circuit, codes = trimmed(run, "dcgain")
+    with circuit:
         for band, result in codes.items():
             print(f"code_{band} = {result.code}")
             circuit.set(code_lo=codes["lo"].code, code_hi=codes["hi"].code, range_hi=int(band == "hi"))

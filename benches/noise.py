@@ -4,19 +4,25 @@
 import re
 import sys
 
-from nepta.bench import NOISE_SOURCES, Run, measured, trimmed_codes
+from nepta.bench import NOISE_SOURCES, Run, trimmed
 
 CONTRIBUTORS = 5
 
 
 def main():
     run = Run.from_environment()
-    code = trimmed_codes(run, ("hi",))["hi"].code
+    circuit, codes = trimmed(run, "noise", ("hi",), NOISE_SOURCES)
+    code = codes["hi"].code
     print(f"code_hi = {code}")
-    with measured(run, "noise", NOISE_SOURCES) as circuit:
+    with circuit:
         circuit.set(code_hi=code, range_hi=1)
-        # The summary point count of 1 makes ngspice keep each device's own total.
-        log = circuit.run("noise v(outp,outn) vdiff dec 20 1k 20meg 1\nsetplot noise2\nprint all")
+        # The session saves only a few nodes, with which ngspice refuses a noise analysis, so the
+        # saves are dropped. KLU breaks the noise analysis, so the default solver takes over.
+        # The summary point count of 1 makes ngspice keep each device's own total, in the plot
+        # that the analysis leaves current.
+        log = circuit.run("delete all\noption sparse\nnoise v(outp,outn) vdiff dec 20 1k 20meg 1\nprint all")
+    if "Using SPARSE" not in log:
+        raise SystemExit("noise: ngspice did not return to its default solver for the noise analysis")
     total = re.search(r"(?m)^inoise_total\s*=\s*(\S+)", log)
     if not total:
         raise SystemExit("noise: ngspice printed no inoise_total")

@@ -6,19 +6,20 @@ import sys
 import numpy as np
 
 from nepta import raw
-from nepta.bench import Run, measured, trimmed_codes
+from nepta.bench import Run, trimmed
 
 SETTLE, AVERAGE = 2e-6, 1e-6
 
 
 def main():
     run = Run.from_environment()
-    code = trimmed_codes(run, ("hi",))["hi"].code
+    circuit, codes = trimmed(run, "power", ("hi",))
+    code = codes["hi"].code
     print(f"code_hi = {code}")
-    with measured(run, "power") as circuit:
+    with circuit:
         circuit.set(code_hi=code, range_hi=1)
         path = circuit.raw()
-        circuit.run(f"tran 1n {SETTLE + AVERAGE} 0 1n\nset filetype=ascii\nlet supply = -i(vsup)\n"
+        circuit.run(f"save i(vsup)\ntran 1n {SETTLE + AVERAGE} 0 1n\nset filetype=ascii\nlet supply = -i(vsup)\n"
                     f"write {path.name} supply")
     plot = raw.read_plot(path)
     # ngspice keeps the vector's type, so a current is written as i(supply)

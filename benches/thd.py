@@ -4,30 +4,35 @@
 import sys
 
 from nepta import measure, raw
-from nepta.bench import Run, measured, trimmed_codes
+from nepta.bench import Run, trimmed
 
 TONE = 1e6
 PERIODS = 4
+# Steps of 4 ns give 250 points a period. Against 1 ns steps they moved THD by 0.001 dB at most
+# (tt, ss and ff, hot and cold, both swings), and each transient takes under a third of the time.
+STEP = 4e-9
 
 
 def main():
     run = Run.from_environment()
-    code = trimmed_codes(run, ("lo",))["lo"].code
+    circuit, codes = trimmed(run, "thd", ("lo",))
+    code = codes["lo"].code
     print(f"code_lo = {code}")
-    # a fresh session for each swing, so that each transient starts from a plain operating point
-    for name, swing in (("thd_dbc", 0.1), ("thd200_dbc", 0.2)):
-        with measured(run, name) as circuit:
-            circuit.set(code_lo=code, range_hi=0)
+    with circuit:
+        circuit.set(code_lo=code, range_hi=0)
+        # Each transient finds its own operating point first, with the sine at zero phase, so
+        # the second swing starts as plainly as the first.
+        for name, swing in (("thd_dbc", 0.1), ("thd200_dbc", 0.2)):
             # each side carries a quarter of the peak-to-peak differential swing
             amplitude = swing / 4
             path = circuit.raw()
             circuit.run(f"alter @vsp[sin] = [ 0 {amplitude} {TONE} ]\n"
                         f"alter @vsn[sin] = [ 0 {-amplitude} {TONE} ]\n"
-                        f"tran 1n {(PERIODS + 1) / TONE} 0 1n\n"
+                        f"tran {STEP} {(PERIODS + 1) / TONE} 0 {STEP}\n"
                         f"set filetype=ascii\nlet d = v(outp) - v(outn)\nwrite {path.name} d")
-        plot = raw.read_plot(path)
-        value = measure.thd(plot.scale.real, plot["d"].real, TONE, periods=PERIODS)
-        print(f"{name} = {value:.3f}")
+            plot = raw.read_plot(path)
+            value = measure.thd(plot.scale.real, plot["d"].real, TONE, periods=PERIODS)
+            print(f"{name} = {value:.3f}")
     return 0
 
 

@@ -18,6 +18,19 @@ STATE_NODES = ("outp", "outn", "xip.xp", "xip.xn")
 STATE_BAND = 0.1
 TRIM_TEMP, TRIM_VDD = 27, 1.8
 
+# Each operating point of the whole IP failed its direct Newton step after some 380 iterations
+# before gmin stepping found it, so the sessions skip that step (noopiter). KLU factors the matrix
+# faster than the default solver. Neither changes a tolerance, and together they make each operating
+# point about six times faster.
+SOLVER = ".option klu noopiter"
+
+# The sessions keep only the outputs and the nodes that tell a latched filter, since storing
+# every node of the extracted cells at each point slows a sweep by a tenth.
+SAVED = ".save " + " ".join(f"v({node})" for node in STATE_NODES)
+
+# The fixture's sources that follow its supply, and which entries of each are levels
+SUPPLIED = (("vsup", "pwl", slice(1, None, 2)), ("vtrk", "pulse", slice(0, 2)), ("vtrkb", "pulse", slice(0, 2)))
+
 
 class BenchError(Exception):
     pass
@@ -44,17 +57,6 @@ class Run:
         # the log says which gm_cell ran, since a drawn cell is simulated as extracted
         print(f"gm_cell netlist: {netlist.source(run.netlist, 'gm_cell')}")
         return run
-
-    def header_at(self, temp, vdd, name):
-        """A copy of the header with its temperature and supply changed; models and seed stay."""
-        text = self.header.read_text()
-        text, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp}", text)
-        text, supplies = re.subn(r"(?m)^\.param vdd=\S+", f".param vdd={vdd}", text)
-        if temps != 1 or supplies != 1:
-            raise BenchError(f"{self.header}: expected one .temp and one .param vdd line, found {temps} and {supplies}")
-        path = self.folder / name
-        path.write_text(text)
-        return path
 
 
 def deck(header, netlist, lines, title):
@@ -108,6 +110,32 @@ AC_SOURCES = ["vsp sp vref dc 0 ac 0.5 sin(0 0 1meg)", "vsn sn vref dc 0 ac -0.5
 NOISE_SOURCES = ["vdiff nd 0 dc 0 ac 1", "esp sp vref nd 0 0.5", "esn sn vref nd 0 -0.5"]
 
 
+def vector(output):
+    """The numbers of a vector that ngspice printed as NAME = ( ... )."""
+    found = re.search(r"=\s*\(([^)]*)\)", output)
+    if not found:
+        raise BenchError(f"ngspice printed no vector in {output.strip()[:200]!r}")
+    return [float(word) for word in found[1].split()]
+
+
+def supply_commands(session, old, new):
+    """Commands that move the fixture's supplied sources from old to new volts. The levels are
+    rewritten inside ngspice, so each source keeps its own times to the last digit."""
+    lines = []
+    for source, kind, levels in SUPPLIED:
+        name = f"supply_{source}"
+        values = vector(session.command(f"print @{source}[{kind}]"))
+        lines.append(f"let {name} = @{source}[{kind}]")
+        for index in range(len(values))[levels]:
+            if abs(values[index] - old) <= 1e-6 * old:
+                lines.append(f"let {name}[{index}] = {new}")
+            elif values[index] != 0:
+                raise BenchError(f"{source} has a level of {values[index]} V, neither 0 nor the supply ({old} V), "
+                                 f"so it cannot be moved to {new} V")
+        lines.append(f"alter @{source}[{kind}] = {name}")
+    return "\n".join(lines)
+
+
 class Filter:
     """An ngspice session on the whole IP with an AC source, for trims and sweeps."""
 
@@ -115,8 +143,9 @@ class Filter:
         self.folder = Path(folder)
         self.name = name
         self.vdd = vdd
+        self.pins = (8, 8, 0)
         self.count = 0
-        self.session = Session(deck(header, netlist, sources, f"nepta {name}"), folder, name)
+        self.session = Session(deck(header, netlist, [SOLVER, SAVED, *sources], f"nepta {name}"), folder, name)
 
     def raw(self):
         """A fresh raw-file name in the run's folder."""
@@ -128,6 +157,14 @@ class Filter:
 
     def set(self, code_lo=8, code_hi=8, range_hi=0):
         self.session.command(pin_commands(self.vdd, code_lo, code_hi, range_hi))
+        self.pins = (code_lo, code_hi, range_hi)
+
+    def move(self, temp, vdd):
+        """Take the session to another temperature and supply without a reset, so that the models,
+        the mismatch sample and the pins stay."""
+        self.session.command(f"option temp={temp}\n" + supply_commands(self.session, self.vdd, vdd))
+        self.vdd = vdd
+        self.set(*self.pins)
 
     def response(self, start, stop, points, spacing="lin"):
         """Differential response at the IP's outputs, as (frequency, complex gain)."""
@@ -172,13 +209,25 @@ class Filter:
         self.close()
 
 
-def measured(run, name, sources=AC_SOURCES):
-    """A session at the run's own supply and temperature."""
-    return Filter(run.header, run.netlist, run.folder, name, run.vdd, sources)
+def trimmed(run, name, bands=("lo", "hi"), sources=AC_SOURCES):
+    """A session at the run's supply and temperature, and the code of each range that the
+    production trim picks in it first at 27 C and 1.8 V, on the run's process and sample."""
+    circuit = Filter(run.header, run.netlist, run.folder, name, run.vdd, sources)
+    elsewhere = (run.temp, run.vdd) != (TRIM_TEMP, TRIM_VDD)
+    try:
+        if elsewhere:
+            circuit.move(TRIM_TEMP, TRIM_VDD)
+        codes = {band: circuit.trim(band) for band in bands}
+        if elsewhere:
+            circuit.move(run.temp, run.vdd)
+    except BaseException:
+        circuit.close()
+        raise
+    return circuit, codes
 
 
 def trimmed_codes(run, bands=("lo", "hi")):
     """Trim each range at 27 C and 1.8 V on this run's process and sample."""
-    header = run.header_at(TRIM_TEMP, TRIM_VDD, "header_trim.spice")
-    with Filter(header, run.netlist, run.folder, "trim", TRIM_VDD) as circuit:
-        return {band: circuit.trim(band) for band in bands}
+    circuit, codes = trimmed(run, "trim", bands)
+    circuit.close()
+    return codes

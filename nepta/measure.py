@@ -1,7 +1,9 @@
-"""Cutoff, gain and THD measurements on simulated responses."""
+"""Cutoff, gain, THD and loop-margin measurements on simulated responses."""
 
 import numpy as np
 from scipy.interpolate import CubicSpline
+
+from nepta import worst
 
 HALF_POWER_DB = 10 * np.log10(2)
 
@@ -254,3 +256,36 @@ def gain_margin(freq, loop):
         return None
     frequency, margin = min(margins, key=lambda crossing: crossing[1])
     return margin, frequency
+
+
+def loop_report(loops):
+    """The lines that a stability bench prints for its loops, {label: (freq, loop gain)}.
+
+    Each loop gets its worst phase margin, the unity crossing where it falls, its count of unity
+    crossings and its worst gain margin, or a note where the phase never reaches -180 degrees.
+    The worst phase and gain margins over every loop follow, each with its loop's label.
+    """
+    if not loops:
+        raise MeasureError("no loops to report")
+    lines, phases, gains = [], {}, {}
+    for label, (freq, loop) in loops.items():
+        margin, crossing = phase_margin(freq, loop)
+        phases[label] = margin
+        lines += [f"pm_{label}_deg = {margin:.3f}", f"ugf_{label}_mhz = {crossing / 1e6:.3f}",
+                  f"crossings_{label} = {len(phase_margins(freq, loop))}"]
+        found = gain_margin(freq, loop)
+        if found is None:
+            top = np.asarray(freq, dtype=float)[-1]
+            lines.append(f"gm_{label}: the phase stays above -180 degrees up to {top / 1e9:.3g} GHz")
+        else:
+            gains[label] = found[0]
+            lines += [f"gm_{label}_db = {found[0]:.3f}", f"f180_{label}_mhz = {found[1] / 1e6:.3f}"]
+
+    label, margin = worst.pick(phases)
+    lines += [f"pm_deg = {margin:.3f}", f"worst loop: {label}"]
+    if gains:
+        label, margin = worst.pick(gains)
+        lines += [f"gm_db = {margin:.3f}", f"worst gain margin: {label}"]
+    else:
+        lines.append("gain margin: no loop reaches -180 degrees within the sweep")
+    return lines

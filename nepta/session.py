@@ -4,6 +4,7 @@ import itertools
 import shutil
 import subprocess
 import threading
+import time
 from pathlib import Path
 
 from nepta.ngspice import SimulationError, check_log
@@ -43,6 +44,7 @@ class Session:
         except BrokenPipeError:
             raise SimulationError(f"ngspice stopped before '{text}', see {self.log}") from None
         lines = []
+        started = time.monotonic()
         watchdog = threading.Timer(self.timeout_s, self.process.kill)
         watchdog.start()
         for line in self.process.stdout:
@@ -55,6 +57,8 @@ class Session:
             self.stream.flush()
             raise SimulationError(f"ngspice stopped or timed out after {self.timeout_s} s during '{text}', see {self.log}")
         watchdog.cancel()
+        # each command's time in the log, to show where a bench spends its run
+        self.stream.write(f"nepta: {time.monotonic() - started:.2f} s\n")
         self.stream.flush()
         output = "".join(lines)
         check_log(output, self.log)

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from nepta.measure import (MeasureError, gain_margin, gain_margins, loop_gain, phase_margin, phase_margins,
+from nepta.measure import (MeasureError, gain_margin, gain_margins, loop_gain, loop_report, phase_margin, phase_margins,
                            settling_time, tone_amplitudes)
+from nepta.ngspice import values
 
 FREQ = np.logspace(3, 10, 701)
 
@@ -188,6 +189,56 @@ def test_garbled_loop_fails(freq, loop, phrase):
         phase_margin(freq, loop)
     with pytest.raises(MeasureError, match=phrase):
         gain_margin(freq, loop)
+
+
+# the printed report
+
+def report(loops):
+    lines = loop_report(loops)
+    return values("\n".join(lines)), lines
+
+
+def test_report_of_three_equal_poles():
+    # The figures of test_three_equal_poles: twice the gain would leave no margin, and the
+    # sign turned would read -152.86 degrees.
+    figures, lines = report({"x_lo_0": (FREQ, three_pole_loop(FREQ, 4, 1e6))})
+    assert figures["pm_x_lo_0_deg"] == pytest.approx(27.142, abs=0.05)
+    assert figures["ugf_x_lo_0_mhz"] == pytest.approx(1.2328, rel=0.002)
+    assert figures["crossings_x_lo_0"] == 1
+    assert figures["gm_x_lo_0_db"] == pytest.approx(6.0206, abs=0.01)
+    assert figures["f180_x_lo_0_mhz"] == pytest.approx(np.sqrt(3), rel=0.002)
+    assert figures["pm_deg"] == figures["pm_x_lo_0_deg"] and figures["gm_db"] == figures["gm_x_lo_0_db"]
+    assert "worst loop: x_lo_0" in lines and "worst gain margin: x_lo_0" in lines
+
+
+def test_report_picks_the_worst_in_both_orders():
+    # gain 4: 27.14 degrees and 6.02 dB; gain 2: 67.60 degrees and 12.04 dB
+    steep, gentle = (FREQ, three_pole_loop(FREQ, 4, 1e6)), (FREQ, three_pole_loop(FREQ, 2, 1e6))
+    for loops in ({"y_hi_15": steep, "x_lo_0": gentle}, {"x_lo_0": gentle, "y_hi_15": steep}):
+        figures, lines = report(loops)
+        assert figures["pm_deg"] == pytest.approx(27.142, abs=0.05)
+        assert figures["gm_db"] == pytest.approx(6.0206, abs=0.01)
+        assert "worst loop: y_hi_15" in lines and "worst gain margin: y_hi_15" in lines
+        assert figures["pm_x_lo_0_deg"] == pytest.approx(67.60, abs=0.05)
+        assert figures["gm_x_lo_0_db"] == pytest.approx(12.041, abs=0.01)
+
+
+def test_report_of_loops_that_never_reach_180_degrees():
+    figures, lines = report({"lo_0": (FREQ, two_pole_loop(FREQ, 1000, 1e4, 1e7))})
+    assert "gm_db" not in figures and "gm_lo_0_db" not in figures
+    assert "gm_lo_0: the phase stays above -180 degrees up to 10 GHz" in lines
+    assert lines[-1] == "gain margin: no loop reaches -180 degrees within the sweep"
+
+
+@pytest.mark.parametrize("loops, phrase", [
+    ({}, "no loops"),
+    ({"x_lo_0": (FREQ, np.where(FREQ > 1e6, np.nan, 1000.0))}, "NaN"),
+    ({"x_lo_0": (FREQ, three_pole_loop(FREQ[1:], 4, 1e6))}, "differ in shape"),
+    ({"x_lo_0": (FREQ, three_pole_loop(FREQ, 4, 1e6)), "y_lo_0": (FREQ, two_pole_loop(FREQ, 0.5, 1e4, 1e7))}, "below unity"),
+])
+def test_report_of_a_missing_or_garbled_loop_fails(loops, phrase):
+    with pytest.raises(MeasureError, match=phrase):
+        loop_report(loops)
 
 
 # the two injections

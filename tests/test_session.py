@@ -1,6 +1,6 @@
 import pytest
 
-from nepta.bench import BenchError, pin_levels
+from nepta.bench import BenchError, pin_levels, supply_commands, vector
 from nepta.ngspice import SimulationError
 from nepta.session import Session
 
@@ -37,3 +37,36 @@ def test_pin_levels_follow_the_code_bits():
 def test_pin_levels_refuse_a_code_out_of_range():
     with pytest.raises(BenchError, match="16"):
         pin_levels(1.8, 16, 0, 0)
+
+
+SUPPLIES = """* supplied sources as the fixture has them
+vsup vdd 0 pwl(0 1.8 1u 1.8)
+vtrk trk 0 pulse(1.8 0 1 1n 1n 4n 10n)
+vtrkb trkb 0 pulse(0 1.8 1 1n 1n 4n 10n)
+r1 vdd 0 1k
+r2 trk 0 1k
+r3 trkb 0 1k
+.end
+"""
+
+
+def test_supply_moves_levels_and_keeps_times(tmp_path):
+    with Session(SUPPLIES, tmp_path, "supplies", timeout_s=60) as session:
+        session.command(supply_commands(session, 1.8, 1.62))
+        assert vector(session.command("print @vsup[pwl]")) == pytest.approx([0, 1.62, 1e-6, 1.62], rel=1e-9)
+        assert vector(session.command("print @vtrk[pulse]")) == pytest.approx([1.62, 0, 1, 1e-9, 1e-9, 4e-9, 1e-8], rel=1e-9)
+        assert vector(session.command("print @vtrkb[pulse]")) == pytest.approx([0, 1.62, 1, 1e-9, 1e-9, 4e-9, 1e-8], rel=1e-9)
+        assert "v(vdd) = 1.62" in session.command("op\nprint v(vdd)")
+
+
+def test_supply_refuses_a_level_of_its_own(tmp_path):
+    deck = SUPPLIES.replace("pulse(1.8 0 1", "pulse(0.9 0 1")
+    with Session(deck, tmp_path, "supplies", timeout_s=60) as session:
+        with pytest.raises(BenchError, match="vtrk has a level of 0.9 V"):
+            supply_commands(session, 1.8, 1.98)
+
+
+def test_vector_without_numbers_fails():
+    assert vector("@vsup[pwl] = (  0.000000e+00\t1.8e+00\n )") == [0, 1.8]
+    with pytest.raises(BenchError, match="no vector"):
+        vector("Warning from checkvalid: vector @vsup[pwl] is not available")
