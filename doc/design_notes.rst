@@ -284,10 +284,13 @@ Slow operating points in the trim search
 ----------------------------------------
 
 Each operating point of the whole IP took about 5 s, because ngspice's direct Newton step failed
-and gmin stepping followed. The benches set the trim pins by altering their sources, since each
-``reset`` reloaded the circuit in 15 s. They first also set ``gminsteps=0``, which went straight to
-source stepping and converged in about 1 s; that setting was dropped again, and the benches use
-ngspice's default stepping.
+after about 380 iterations and gmin stepping followed. The benches set the trim pins by altering
+their sources, since each ``reset`` reloads the circuit. The filter sessions and the bias_dac deck
+now skip the direct step (``noopiter``) and use KLU, which takes an operating point to about 0.9 s
+with the same gmin stepping, and responses equal to about 1e-11. The noise bench returns to the
+default solver for ``.noise``. Each run now trims and measures in one session, and the THD
+transients step at 4 ns, which moves THD by at most 0.001 dB against 1 ns. A whole sign-off went
+from about 314 to about 130 run-minutes.
 
 Operating points from ngspice's transient fallback
 --------------------------------------------------
