@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import io
 import os
 import re
 import subprocess
@@ -43,6 +44,8 @@ ROW_LINE = re.compile(r"^row (?P<name>\S+), (?P<status>[^:]+): (?P<rest>.*)$")
 JUDGED = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^()]*?))? \((?P<limit>[^)]*)\) at (?P<where>.+)$")
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
 EXTRACTED_LINE = "* gm_cell, extracted by Magic"
+# printed figures without a row that the documents' table shows
+TABLE_EXTRAS = ("cm_offset_lo_mv",)
 COLUMNS = ("process", "passives", "temp", "vdd", "bench", "row", "figure", "value", "unit", "limit", "status", "note",
            "command")
 
@@ -242,32 +245,30 @@ def case_rows(case, done, folder):
 def case_summary(rows):
     """(figures, status) of one case's rows for the documents' table."""
     counted = [row for row in rows if row["status"] not in ("not applicable", "printed")]
+    extra = [row for row in rows if row["status"] == "printed" and row["figure"] in TABLE_EXTRAS]
     # function_tt and function judge one figure, which is shown once
     shown = {}
-    for row in counted:
+    for row in counted + extra:
         if row["value"]:
-            shown.setdefault(row["figure"], f"{row['figure']} {row['value']} {row['unit']}".rstrip())
-    figures = ", ".join(shown.values())
-    failed = [row for row in counted if row["status"] != "met"]
-    if not failed:
-        return figures, "met"
-    return figures, "; ".join(f"{row['row']} {row['status']}" + (f" ({row['note']})" if not row["value"] else "")
-                              for row in failed)
+            shown.setdefault(row["figure"], f"{row['figure']} {float(row['value']):.4g} {row['unit']}".rstrip())
+    failed = [f"{row['row']} {row['status']}" for row in counted if row["status"] != "met"]
+    return ", ".join(shown.values()), "; ".join(failed) or "met"
 
 
 def rst_table(rows):
-    """One row a case: process, temperature, supply, bench, figures and status, command."""
+    """One line a case: process, temperature, supply, bench, figures, status, command."""
     cases = {}
     for row in rows:
         cases.setdefault(tuple(row[key] for key in ("process", "passives", "temp", "vdd", "bench", "command")), []).append(row)
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - process", "     - temperature", "     - supply", "     - bench", "     - figures", "     - status",
-             "     - command"]
+    lines = [".. csv-table::", "   :header: process, temperature, supply, bench, figures, status, command",
+             "   :widths: 10, 6, 6, 8, 30, 14, 26", ""]
     for (process, passives, temp, vdd, bench, line), found in cases.items():
         figures, status = case_summary(found)
         process = process if passives == "typical" else f"{process} ({passives})"
-        lines += [f"   * - {process}", f"     - {temp} C", f"     - {vdd} V", f"     - {bench}", f"     - {figures or '-'}",
-                  f"     - {status}", f"     - ``{line}``"]
+        text = io.StringIO()
+        csv.writer(text, lineterminator="").writerow([process, f"{temp} C", f"{vdd} V", bench, figures or "-", status,
+                                                      f"``{line}``"])
+        lines.append(f"   {text.getvalue()}")
     return "\n".join(lines) + "\n"
 
 
@@ -298,8 +299,15 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3, help="signoff sim runs at a time, each one ngspice")
     parser.add_argument("--rst", default="build/crossings/crossings.rst")
     parser.add_argument("--bench", action="append", default=[], help="only this bench, default all")
+    parser.add_argument("--table", metavar="CSV", help="only write the table of an earlier run's CSV to --rst")
     parser.add_argument("crossings", nargs="*", help="CORNER:TEMP:VDD, default every crossing")
     args = parser.parse_args(argv)
+
+    if args.table:
+        with open(ROOT / args.table, newline="") as stream:
+            rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+        (ROOT / args.rst).write_text(rst_table(rows))
+        return 0
 
     try:
         cases = chosen_cases(args.crossings, args.bench)

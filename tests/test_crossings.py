@@ -58,3 +58,19 @@ def test_unknown_crossing_fails():
     with pytest.raises(crossings.CrossingError):
         crossings.chosen_cases(["ss:-40"])
     assert {case.bench for case in crossings.chosen_cases(["ff:125:1.62"])} == set(crossings.BLOCK_BENCHES)
+
+
+def test_table_shows_one_figure_once_and_each_failure():
+    common = dict(process="ss", passives="res high, cap high", temp="125", vdd="1.62", bench="function", limit="",
+                  note="", command="signoff sim x")
+    rows = [dict(common, row="function_tt", figure="rejection_db", value="37.02", unit="dB", status="met"),
+            dict(common, row="function", figure="rejection_db", value="37.02", unit="dB", status="met"),
+            dict(common, row="function_passband", figure="passband_db", value="-4.5628", unit="dB", status="missed"),
+            dict(common, row="startup", figure="", value="", unit="", status="not measured"),
+            dict(common, row="-", figure="cm_offset_lo_mv", value="30.01", unit="", status="printed")]
+    figures, status = crossings.case_summary(rows)
+    assert figures == "rejection_db 37.02 dB, passband_db -4.563 dB, cm_offset_lo_mv 30.01"
+    assert status == "function_passband missed; startup not measured"
+    assert crossings.case_summary(rows[:2]) == ("rejection_db 37.02 dB", "met")
+    table = crossings.rst_table(rows)
+    assert table.count('\n   "ss (res high, cap high)",125 C,1.62 V,function,') == 1
