@@ -222,7 +222,7 @@ dropped, because the cell's output common mode then sat 210 mV high at code 15 a
 Saturation over a tone
 ----------------------
 
-The headroom bench now reads |Vds| - |Vdsat| over a 1 MHz (low range) or 10 MHz (high range)
+The headroom bench now reads ``|Vds| - |Vdsat|`` over a 1 MHz (low range) or 10 MHz (high range)
 tone of 100 and 200 mVpp for every conducting device of the four extracted cells, at codes 0 and
 15, at ss and ff (``signoff sim signoff/nepta.toml headroom --corner ss,ff``). The first cut's
 deck read one half of G1 at a quiescent point. At ss a mirror unit of G3 left saturation by 23 mV
@@ -271,6 +271,23 @@ diode but loses the copy: G falls 26% at ss and 12% at ff, code 0. The row there
 at ff with its figure, marked out of reach with these records. At ss it holds (+12 mV, a CMFB tail
 at code 15). At ff and code 15 the CMFB tails also sit 71 mV under Vdsat at the quiescent point,
 which is the same cause as the output common mode rising with the code.
+
+Crossings at 125 C
+------------------
+
+The crossing sweep (``make crossings``, ``doc/crossings.rst``) found the hot corners worse than the
+ff sign-off corner suggests. At tt, 125 C and 1.62 V the headroom bench reads -448 mV, on G3's
+output cascodes at code 15, and the low range's output common mode sits 21 to 34 mV above vcm at
+125 C for tt, ss and fs, outside the start-up row's 20 mV band. The cause is vcp. It comes from a
+weak lvt diode (W 1, L 3) at a high current density, whose Vsg grows with the mobility's fall, so
+at tt, 125 C, 1.62 V and code 15 it sits 1.49 V below vdd against a best of 1.15 V. At 1.62 V
+that squeezes the output cascodes. With an ideal vcp the least margin there is still -49 mV at
+code 15 and -1 mV at code 0 (``doc/records/headroom_window.sh tth 15 1 committed``, operating
+point), so a tracking bias narrows the miss but cannot close it in this mirror at 1.62 V and
+125 C. Shortening the vcp diode does not help either: at L = 1.5 the units leave saturation at
+ss, -40 C, code 0 (-2 mV), and at tt, 125 C the output cascodes still sit at -88 mV. The fix to
+try is a replica bias for vcp, a unit replica in triode under a cascode replica, which tracks
+the units' Vdsat over temperature. The misses are listed in ``signoff/pending``.
 
 Trim decoder glitch on a live range switch
 ------------------------------------------

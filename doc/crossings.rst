@@ -1,0 +1,24 @@
+Crossings
+=========
+
+The function and headroom benches ran at every process corner of the kit (tt, ss, ff, sf, fs),
+at -40 and 125 C and at 1.62 and 1.98 V, and each block's shortest bench (gm_cell, bias_dac,
+headroom, function, cmfb and the trimmed cutoff) at slow and cold (ss, -40 C, 1.62 V), fast and
+hot at low supply (ff, 125 C, 1.62 V) and with the passives against the transistors (ss with the
+low resistor and capacitor corner, ff with the high one, at 27 C and 1.8 V). gm_cell is the
+extracted cell in every case. All 60 cases come from one run of ``make crossings`` at commit
+6624cb5, recorded in ``doc/crossings.csv`` with every figure that the benches printed. The
+commands work once ``make crossings`` has written ``build/crossings/crossings.toml``.
+
+Every case met its rows except these, which ``signoff/pending`` lists with their reasons:
+
+* headroom at every 125 C crossing, at fs and -40 C, and at both passive crossings. The output
+  cascodes of G3 and the wide-swing diode cascodes leave saturation (see the design notes).
+* start-up at 125 C for tt, ss and fs, where the low range's output common mode sits 21 to 34 mV
+  above vcm, outside the 20 mV band of the row, so no start-up time is read.
+* the passband edge at ss, 125 C, 1.62 V (-4.56 dB against -3.5), at the deck's fixed code 9.
+
+The table below is typed out from the CSV by
+``benches/crossings.py --table doc/crossings.csv --rst doc/crossings_table.rst``.
+
+.. include:: crossings_table.rst

@@ -36,48 +36,62 @@ pairs. The design itself is described in [doc/design.rst](doc/design.rst).
 ## Results
 
 Every figure below is from the extracted layout: gm_cell as Magic extracts it, four times in the
-biquad, with bias_dac and the decoder from their schematics. The figures come from the CI run of
-commit 247c991 on a clean clone (`.ci/run`, which runs `signoff run signoff/nepta.toml`). That run
-had not ended when this table was written: the figures were read from its run folders
-(`build/signoff/nepta/spec/BENCH/RUN/`) for the benches that had finished, as the least and greatest
-value over each row's runs, and the margin is the distance of the worst from its limit. The
-headroom, start-up and gm_cell rows come from the `signoff sim` runs named beside them. The cutoff
-rows are after the production trim at 27 C and 1.8 V, and the temperature rows hold that code.
-Stretch rows gate nothing, and every row that is missed or not measured yet stands in
-`signoff/pending` with its reason.
+biquad, with bias_dac and the decoder from their schematics (signoff's table says "on the
+schematic" for that reason). The figures come from one CI run of commit 90ce999 on a clean clone
+(`.ci/run`, which runs `signoff run signoff/nepta.toml` and `signoff run signoff/gm_cell.toml`),
+read from its `build/signoff/nepta/spec/table.md` and `report.json`. The margin is the distance of
+the worst figure from its limit. The cutoff rows are after the production trim at 27 C and 1.8 V,
+and the temperature rows hold that code. Stretch rows gate nothing, and every row that is missed
+or not built yet stands in `signoff/pending` with its reason.
 
 | row | limit | worst | unit | where | margin | status |
 |---|---|---|---|---|---|---|
-| cutoff_lo, cutoff_lo_corners | -5 to 5 | -3.18 | % | tt, 27 C, 1.62 V, sample 4 | 1.82 | met (36 runs from -3.18 to +1.43) |
-| cutoff_hi, cutoff_hi_corners | -5 to 5 | -2.35 | % | ss, 27 C, 1.62 V | 2.65 | met (36 runs from -2.35 to +2.23) |
-| cutoff_temp_lo | -30 to 30 | -19.6 | % | ss, 125 C | 10.4 | met |
-| cutoff_temp_hi | -30 to 30 | -16.5 | % | ss, 125 C | 13.5 | met |
-| dc_gain_lo, dc_gain_lo_corners | -0.5 to 0.5 | -0.409 | dB | ss, 125 C | 0.091 | met |
-| dc_gain_hi, dc_gain_hi_corners | -0.5 to 0.5 | -0.319 | dB | ss, 125 C | 0.181 | met |
-| thd, thd_corners | at most -40 | -48.9 | dBc | tt, sample 5 | 8.9 | met |
-| thd_200 | at most -40 | -38.0 | dBc | ss | -2.0 | missed (stretch) |
-| noise | at most 250 | 237.3 | uVrms | ff, 125 C | 12.7 | met |
-| cmfb_pm | at least 50 | 52.2 | deg | ss, -40 C | 2.2 | met |
-| power | at most 3 | 2.69 | mW | tt | 0.31 | met |
-| cutoff_top | at least 30 | 29.4 | MHz | tt | -0.6 | missed (stretch) |
-| function_tt, function | at least 30 | 36.2 | dB | tt | 6.2 | met |
-| function_passband | at least -3.5 | -2.38 | dB | ss | 1.12 | met |
+| cutoff_lo | -5 to 5 | -2.95 | % | tt, 27 C, 1.62 V, sample 7 | 2.05 | met |
+| cutoff_hi | -5 to 5 | -2.13 | % | tt, 27 C, 1.62 V, sample 1 | 2.87 | met |
+| cutoff_lo_corners | -5 to 5 | -3.14 | % | ss, 27 C, 1.62 V | 1.86 | met |
+| cutoff_hi_corners | -5 to 5 | -2.79 | % | ss, 27 C, 1.62 V | 2.21 | met |
+| cutoff_temp_lo | -30 to 30 | -19.93 | % | ss, 125 C | 10.07 | met |
+| cutoff_temp_hi | -30 to 30 | -16.92 | % | ss, 125 C | 13.08 | met |
+| dc_gain_lo | -0.5 to 0.5 | -0.201 | dB | tt, -40 C, sample 1 | 0.299 | met |
+| dc_gain_hi | -0.5 to 0.5 | -0.213 | dB | tt, -40 C, sample 1 | 0.287 | met |
+| dc_gain_lo_corners | -0.5 to 0.5 | -0.409 | dB | ss, 125 C | 0.091 | met |
+| dc_gain_hi_corners | -0.5 to 0.5 | -0.319 | dB | ss, 125 C | 0.181 | met |
+| thd | at most -40 | -48.88 | dBc | tt, sample 5 | 8.88 | met |
+| thd_corners | at most -40 | -50.80 | dBc | ss | 10.80 | met |
+| thd_ff_cold | at most -40 | -45.52 | dBc | ff, -40 C | 5.52 | met |
+| thd_200 | at most -40 | -37.96 | dBc | ss | -2.04 | missed (stretch) |
+| noise | at most 250 | 237.2 | uVrms | ff, 125 C | 12.8 | met |
+| cmfb_pm | at least 50 | 51.80 | deg | ss, -40 C | 1.80 | met |
+| power | at most 3 | 2.690 | mW | tt | 0.310 | met |
+| cutoff_top | at least 30 | 29.39 | MHz | tt | -0.61 | missed (stretch) |
+| function_tt, function | at least 30 | 36.20 | dB | tt | 6.20 | met |
+| function_passband | at least -3.5 | -2.40 | dB | ss | 1.10 | met |
 | startup | at most 10 | 1.65 | us | ss | 8.35 | met |
-| startup_slow_ramp, startup_late_iref | at most 10 | 2.79 | us | ss (`signoff sim signoff/nepta.toml headroom startup --corner ss,ff`) | 7.21 | met |
-| headroom | at least 0 | -463 | mV | ff (same run) | -463 | missed, pending |
-| mirror_ratio | 3.9 to 4.1 | 4.000 | | tt (`signoff sim signoff/nepta.toml gm_cell --corner tt`) | 0.1 | met |
-| dac_step | at most 10 | 9.69 | % | tt (`signoff sim signoff/nepta.toml bias_dac --corner tt`) | 0.31 | met |
-| cmfb_pm_cell | at least 50 | 60.5 | deg | ff, -40 C (`signoff run signoff/gm_cell.toml` in the same CI run, SIGNOFF PASS) | 10.5 | met |
+| startup_slow_ramp | at most 10 | 0 | us | ss | 10 | met |
+| startup_late_iref | at most 10 | 2.80 | us | ss | 7.20 | met |
+| headroom | at least 0 | -462.6 | mV | ff | -462.6 | missed, out of reach (pending) |
+| mirror_ratio | 3.9 to 4.1 | 3.972 | | ff | 0.072 | met |
+| dac_step | at most 10 | 9.695 | % | ss | 0.305 | met |
+| dac_step_samples | at most 10 | 9.858 | % | tt, sample 2 | 0.142 | met |
+| dac_ratio_lo | 0.475 to 0.525 | 0.4905 | | tt, sample 2 | 0.0155 | met |
+| dac_ratio_hi | 1.9 to 2.1 | 1.976 | | tt, sample 2 | 0.076 | met |
+| dac_match | at most 3 | 1.53 | % | tt, sample 6 | 1.47 | met |
+| logic_bench, logic_reset | at most 0 | 0 | | tt | 0 | met |
+| cmfb_pm_cell | at least 50 | 59.93 | deg | ff, -40 C (`signoff/gm_cell.toml`, SIGNOFF PASS) | 9.93 | met |
 | model_lo, model_hi, flow rows | | - | | | | not built yet, pending |
 
-Untrimmed, at code 8, the same cutoff runs at 27 C spread from -10.7% to +16.7% in the low range
-and from -5.9% to +34.8% in the high range, which the trim brings within -3.2% to +2.2%.
-The noise worst is 237 uVrms on the extracted cells against 231 on the schematic.
+Untrimmed, the cutoff moves with process and temperature as the temperature rows show, and the
+trim brings it within -3.1% to +2.9% at 27 C. The noise worst is 237 uVrms on the extracted cells
+against 231 on the schematic. gm_cell is 11466 um2 (`gm_cell.area_um2` of the same run). The
+thinnest margins are the DAC's step over mismatch (0.14%, which the geometric law's own 9.68% step
+leaves) and the CMFB loop at X in the high range at code 15 (1.8 degrees, ss, -40 C).
 
-The CI run spent about 160 run-minutes in cutoff (42 runs), 110 in thd (8 runs), 90 in dcgain (36
-runs), 30 to 40 each in cmfb and bias_dac, and under 10 in the rest, up to the point where this
-table was read. On 8 cores the whole of CI takes well over the 30 minutes aimed at, and the sweeps
-of cutoff, dcgain and thd are the ones to trim.
+That CI run took 36 minutes of wall time and 170 CPU-minutes on 8 cores, while the crossing sweep
+ran three simulations alongside for its first 30 minutes. The sign-off spends about 27
+run-minutes in cutoff (42 runs), 23 in function (3), 19 in dcgain (36), 15 in bias_dac (13), 14 in
+thd (9), 12 in startup (2), 11 in cmfb (9) and under 4 in each of the rest. Each run trims and
+measures in one ngspice session, and operating points skip ngspice's failing direct Newton step
+(see the design notes).
 
 ## Use
 
@@ -93,12 +107,12 @@ Both install the pinned Python packages into `.venv` first. `.venv/bin/python -m
 signoff` runs the whole sign-off, as CI does in `.ci/run`. `make layout` draws gm_cell into
 `build/layout/` (the picture below is `make layout_png`).
 
-Three records are too long for CI and run as make targets, with their results committed:
+Two records are too long for CI and run as make targets, with their results committed:
 
 | target | what it runs | record |
 |---|---|---|
 | `make sampler` | the whole filter with its ADC sampler clocked at 100 MS/s, both ranges, tt | `doc/sampler_run.csv` |
-| `make crossings` | the function and headroom benches at process, temperature and supply ends beyond the sign-off corners | `doc/crossings.csv` |
+| `make crossings` | the function and headroom benches at every process corner, temperature end and supply end, and each block's shortest bench at four crossings | `doc/crossings.csv`, `doc/crossings.rst` |
 
 The project needs these tools, which the machine's image carries: ngspice, xschem, Magic, Netgen,
 KLayout, Yosys, Icarus Verilog, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
@@ -123,21 +137,20 @@ centroid with dummies, and each mirror diode stands among its units.
 
 ## Crossings
 
-Beyond the sign-off corners, the function and headroom benches were run on the extracted gm_cell at
-the two crossings that the ranges allow at low supply. Both come from one run of
-`make crossings CROSSINGS="ss:-40:1.62 ff:125:1.62 sf:-40:1.62 fs:125:1.98"`, which was stopped
-during its third case to free the machine, so `doc/crossings.csv` was not written. Each case's
-figures are in its folder of `build/crossings/` (`signoff sim` tables).
+Beyond the sign-off corners, `make crossings` runs the function and headroom benches at every
+process corner of the kit, both temperature ends and both supply ends, and each block's shortest
+bench at slow and cold, fast and hot at low supply, and with the passives against the
+transistors. All 60 cases ran once at commit 6624cb5, on the extracted gm_cell; every figure is in
+`doc/crossings.csv`, and `doc/crossings.rst` has one row a case with the command that made it.
+Everything held except the rows below, which `signoff/pending` lists with their causes.
 
-| case | rejection | passband edge | start-up | headroom (worst device) |
-|---|---|---|---|---|
-| ss, -40 C, 1.62 V | 36.4 dB | -2.38 dB | 1.65 us | +12.0 mV (CMFB tail of G3, code 15) |
-| ff, 125 C, 1.62 V | 36.4 dB | -2.26 dB | 0.37 us | -459 mV (output cascode of G3, code 15) |
-
-Not run yet: the sf and fs corners and the supply ends of the sweep, the passives against the
-transistors (ss with the low resistor and capacitor corner, ff with the high one), and the shortest
-bench of each block (gm_cell, bias_dac, cmfb, the trimmed cutoff) at these crossings. The ff case
-misses the headroom row, as the ff sign-off corner does (see `signoff/pending`).
+| case | row | figure | limit |
+|---|---|---|---|
+| every process at 125 C, both supplies | headroom | -311 to -463 mV (G3's output cascodes, diode cascodes), or -1000 mV where the output common mode at code 15 sits 100 to 123 mV above vcm and the bench takes the point as latched | at least 0 |
+| fs, -40 C, 1.62 and 1.98 V | headroom | -38 and -48 mV | at least 0 |
+| ss with low res and cap, ff with high, 27 C, 1.8 V | headroom | -35 and -188 mV | at least 0 |
+| tt, ss and fs at 125 C, both supplies | startup | not measured: the low range's output common mode sits 21 to 34 mV above vcm | within 20 mV |
+| ss, 125 C, 1.62 V | function_passband | -4.56 dB (low range, fixed code 9) | at least -3.5 dB |
 
 ## Layout of the repository
 
@@ -151,4 +164,4 @@ misses the headroom row, as the ff sign-off corner does (see `signoff/pending`).
 | `nepta/` | product code: raw-file reader, measurements, trim search, ngspice sessions, device and netlist readers |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/cases/` | the planted layout fault (a patch) and inputs that the tests write |
-| `doc/` | design description, design review table and design notes |
+| `doc/` | design description, design review table, design notes, crossings, and `records/` of design attempts with the scripts that made them |
