@@ -6,8 +6,8 @@
 * Code 9 puts the low range at 4.9 to 5.6 MHz over the corners and code 0 the high range at 12 to
 * 17 MHz. Swapped trim buses drop the low range to 3.0 to 3.8 MHz, and a range pin that never
 * switches leaves the high window in the low range. The low range cannot go higher: the output
-* common mode rises with the code, to 9 mV above vcm at code 9 and ff, 16 mV at code 10, and
-* start-up is judged on a 20 mV band.
+* common mode rises with the code and with temperature, to 14 mV above vcm at code 9 at ff, 125 C
+* (21 to 34 mV at 125 C for tt, ss and fs, doc/crossings.csv), and start-up is judged on a 20 mV band.
 .param code_lo=9 code_hi=0 range_hi=0 cload=4p
 .param supply_start=0 t_ramp=1u range_step=1 t_switch=5.2u
 
