@@ -7,7 +7,7 @@
 * 17 MHz. Swapped trim buses drop the low range to 3.0 to 3.8 MHz, and a range pin that never
 * switches leaves the high window in the low range. The low range cannot go higher: the output
 * common mode rises with the code and with temperature, to 14 mV above vcm at code 9 at ff, 125 C
-* (21 to 34 mV at 125 C for tt, ss and fs, doc/crossings.csv), and start-up is judged on a 20 mV band.
+* (21 to 34 mV at 125 C for tt, ss and fs in the crossing sweep), and start-up is judged on a 20 mV band.
 .param code_lo=9 code_hi=0 range_hi=0 cload=4p
 .param supply_start=0 t_ramp=1u range_step=1 t_switch=5.2u
 
