@@ -37,9 +37,10 @@ pairs. The design itself is described in [doc/design.rst](doc/design.rst).
 
 Every figure below is from the extracted layout: gm_cell as Magic extracts it, four times in the
 biquad, with bias_dac and the decoder from their schematics (signoff's table says "on the
-schematic" for that reason). The figures come from one CI run of commit 90ce999 on a clean clone
+schematic" for that reason). The figures come from the CI run of commit 32783dd on a clean clone
 (`.ci/run`, which runs `signoff run signoff/nepta.toml` and `signoff run signoff/gm_cell.toml`),
-read from its `build/signoff/nepta/spec/table.md` and `report.json`. The margin is the distance of
+read from its `build/signoff/nepta/spec/table.md` and `report.json`. An earlier CI run of 90ce999
+gave the same table. The margin is the distance of
 the worst figure from its limit. The cutoff rows are after the production trim at 27 C and 1.8 V,
 and the temperature rows hold that code. Stretch rows gate nothing, and every row that is missed
 or not built yet stands in `signoff/pending` with its reason.
@@ -86,8 +87,9 @@ against 231 on the schematic. gm_cell is 11466 um2 (`gm_cell.area_um2` of the sa
 thinnest margins are the DAC's step over mismatch (0.14%, which the geometric law's own 9.68% step
 leaves) and the CMFB loop at X in the high range at code 15 (1.8 degrees, ss, -40 C).
 
-That CI run took 36 minutes of wall time and 170 CPU-minutes on 8 cores, while the crossing sweep
-ran three simulations alongside for its first 30 minutes. The sign-off spends about 27
+That CI run took 25.5 minutes of wall time and 164 CPU-minutes on 8 cores, with nothing else
+running. The run of 90ce999 took 36 minutes while the crossing sweep ran three simulations
+alongside for its first 30 minutes. The sign-off spends about 27
 run-minutes in cutoff (42 runs), 23 in function (3), 19 in dcgain (36), 15 in bias_dac (13), 14 in
 thd (9), 12 in startup (2), 11 in cmfb (9) and under 4 in each of the rest. Each run trims and
 measures in one ngspice session, and operating points skip ngspice's failing direct Newton step
