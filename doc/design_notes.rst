@@ -275,19 +275,30 @@ which is the same cause as the output common mode rising with the code.
 Crossings at 125 C
 ------------------
 
-The crossing sweep (``make crossings``, ``doc/crossings.rst``) found the hot corners worse than the
-ff sign-off corner suggests. At tt, 125 C and 1.62 V the headroom bench reads -448 mV, on G3's
+The crossing sweep (``make crossings`` at 6624cb5, extracted gm_cell, ``doc/crossings.rst``) found
+the hot corners worse than the ff sign-off corner suggests. At tt, 125 C and 1.62 V the headroom
+bench reads -448 mV, on G3's
 output cascodes at code 15, and the low range's output common mode sits 21 to 34 mV above vcm at
 125 C for tt, ss and fs, outside the start-up row's 20 mV band. The cause is vcp. It comes from a
-weak lvt diode (W 1, L 3) at a high current density, whose Vsg grows with the mobility's fall, so
-at tt, 125 C, 1.62 V and code 15 it sits 1.49 V below vdd against a best of 1.15 V. At 1.62 V
+weak lvt diode (W 1, L 3) at a high current density, whose Vsg grows with the mobility's fall. On
+one schematic gm_cell at its operating point, at tt, 125 C, 1.62 V and code 15, vcp sits 1.49 V
+below vdd against a best of 1.15 V (``doc/records/headroom_window.sh tth 15 1 committed``). At 1.62 V
 that squeezes the output cascodes. With an ideal vcp the least margin there is still -49 mV at
 code 15 and -1 mV at code 0 (``doc/records/headroom_window.sh tth 15 1 committed``, operating
 point), so a tracking bias narrows the miss but cannot close it in this mirror at 1.62 V and
 125 C. Shortening the vcp diode does not help either: at L = 1.5 the units leave saturation at
-ss, -40 C, code 0 (-2 mV), and at tt, 125 C the output cascodes still sit at -88 mV. The fix to
+ss, -40 C, code 0 (-2 mV), and at tt, 125 C the output cascodes still sit at -88 mV and the vcn
+bias device MBS at -201 mV (``doc/records/headroom_margins.py`` with the variant
+short_vcp_diode, schematic, operating point). The fix to
 try is a replica bias for vcp, a unit replica in triode under a cascode replica, which tracks
-the units' Vdsat over temperature. The misses are listed in ``signoff/pending``.
+the units' Vdsat over temperature.
+
+The common-mode offset at 125 C is only partly vcp. One schematic cell wired as G2 gives the
+filter's figures at code 9 in the low range (+23.0 mV at tt, 125 C, 1.62 V and +14.4 mV at ff,
+125 C, against 22.9 and 14.1 in the sweep). With the vcp diode at L = 1.5 they fall to +18.8 and
++3.2 mV (``doc/records/cell_common_mode.py``). The rest at tt is the copy error of the diode, whose
+cascode is in triode there, most likely, so the CMFB must take up the difference. The misses are listed in
+``signoff/pending``.
 
 Trim decoder glitch on a live range switch
 ------------------------------------------
@@ -304,10 +315,12 @@ Each operating point of the whole IP took about 5 s, because ngspice's direct Ne
 after about 380 iterations and gmin stepping followed. The benches set the trim pins by altering
 their sources, since each ``reset`` reloads the circuit. The filter sessions and the bias_dac deck
 now skip the direct step (``noopiter``) and use KLU, which takes an operating point to about 0.9 s
-with the same gmin stepping, and responses equal to about 1e-11. The noise bench returns to the
+with the same gmin stepping, and responses equal to about 1e-11 (extracted gm_cell, runs at tt
+timed alone with ``signoff sim ... -j 1``). The noise bench returns to the
 default solver for ``.noise``. Each run now trims and measures in one session, and the THD
-transients step at 4 ns, which moves THD by at most 0.001 dB against 1 ns. A whole sign-off went
-from about 314 to about 130 run-minutes.
+transients step at 4 ns, which moves THD by at most 0.001 dB against 1 ns (tt, ss, ff and ff at
+-40 C). From those single runs times the run counts, a whole sign-off went from about 314 to about
+130 run-minutes. The clean-clone CI run of 32783dd took 25.5 minutes on 8 cores.
 
 Operating points from ngspice's transient fallback
 --------------------------------------------------

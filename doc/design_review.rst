@@ -151,7 +151,8 @@ fault that is not built yet is listed in ``signoff/pending``.
        netlisted (the first cut's 44 um squares had the same fault).
      - medium
      - C1 is now six units of 25.22 um and C2 nine of 24.9 um, each a separate instance with the
-       capacitance of the square it replaces (7.72 and 11.29 pF at typical). The cmfb_cell load
+       capacitance of the square it replaces (7.72 and 11.29 pF at typical, from the kit's model
+       in an AC run). The cmfb_cell load
        is two of C1's units. The capacitors are not drawn yet.
      - rows cutoff, noise and cmfb_pm on the units; cmfb_pm_cell
    * - R-2

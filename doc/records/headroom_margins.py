@@ -2,13 +2,15 @@
 """Records for the headroom attempts at ff: one gm_cell's operating point, the least |Vds| - |Vdsat| of its
 conducting devices (range switches left out) and its G at 1 MHz. Same scratch folder as headroom_window.sh.
 
-usage: headroom_margins.py CORNER CODE RANGE VARIANT   (VARIANT: committed, no_cascode)
+usage: headroom_margins.py CORNER CODE RANGE VARIANT   (VARIANT: committed, no_cascode, short_vcp_diode)
 """
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 corner, code, band, variant = sys.argv[1], int(sys.argv[2]), int(sys.argv[3]), sys.argv[4]
+HERE = Path(__file__).resolve().parent
 SWITCHES = re.compile(r"xm(s|sx|o|h|hf|cs|csx|co)[np]?\d*$")
 
 # the variant: without the diode cascodes, each diode's drain is its gate
@@ -22,6 +24,9 @@ for line in open("ota_cm.spice").read().split("\n"):
             continue
         skip = False
         line = line.replace("XMDp ap dp", "XMDp dp dp", 1).replace("XMDn an dn", "XMDn dn dn", 1)
+    elif variant == "short_vcp_diode":
+        # the weak diode that sets vcp at L 1.5 rather than 3
+        line = re.sub(r"^(XMBP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt) L=3 W=1", r"\1 L=1.5 W=1", line)
     elif variant != "committed":
         sys.exit(f"unknown variant {variant}")
     lines.append(line)
@@ -41,18 +46,8 @@ deck = f"""* margins of one gm_cell
 .include "{ota}"
 .include "cmfb_dda.spice"
 .include "gm_cell.spice"
-vsup vdd 0 {{vdd}}
-biib vdd ib i={{10u*(temper+273.15)/300.15*0.5*pow(4,{code}/15)}}
-vcm vcm 0 0.9
-vrng rng 0 {{vdd*{band}}}
-vrngb rng_b 0 {{vdd*(1-{band})}}
-vinp sp vcm dc 0 ac 0.5
-vinn sn vcm dc 0 ac -0.5
-rsp sp inp 1k
-rsn sn inn 1k
-xg inp inn outp outn dp dn vcm cm cm ib rng rng_b vdd 0 gm_cell
-vop outp vcm 0
-von outn vcm 0
+.param ibias={{10u*0.5*pow(4,{code}/15)}} band={band}
+.include "{HERE / 'one_cell.sp'}"
 .control
 set num_threads=1
 op
@@ -81,4 +76,4 @@ gain = [value for key, value in values.items() if key.startswith("abs(")]
 if len(gain) != 1:
     sys.exit("G at 1 MHz: not in the ngspice output")
 print(f"{variant} {corner} code {code} range {band}: G {1e6 * gain[0]:.1f} uS, least margins "
-      + ", ".join(f"{path} {1e3 * margin:.0f} mV" for margin, path in margins[:6]))
+      + ", ".join(f"{path} {1e3 * margin:.0f} mV" for margin, path in margins[:8]))

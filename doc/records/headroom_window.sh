@@ -1,11 +1,12 @@
 #!/bin/bash
 # Records for the headroom attempts at ff: one gm_cell's operating point with vcp driven from an
 # ideal source and swept, and the best least margin of the mirror diode, its cascode, the first
-# unit and its cascode. Run from a scratch folder holding ss.spice and ff.spice (the headers that
-# signoff writes for those corners) and copies of build/xschem/{ota_cm,cmfb_dda}.spice and
+# unit and its cascode. Run from a scratch folder holding ss.spice, ff.spice and tth.spice (the
+# headers that signoff writes for ss, ff and tt at 125 C and 1.62 V) and copies of build/xschem/{ota_cm,cmfb_dda}.spice and
 # spice/gm_cell.spice.
 # usage: headroom_window.sh CORNER CODE RANGE VARIANT   (VARIANT: committed, wide_cascode, long_mirror, longer_mirror)
 set -e
+HERE=$(cd "$(dirname "$0")" && pwd)
 C=$1; K=$2; R=$3; VARIANT=${4:-committed}
 case $VARIANT in
   committed) EDIT='' ;;
@@ -28,16 +29,8 @@ cat > $NAME.sp <<DECK
 .include "ota_$VARIANT.spice"
 .include "cmfb_dda.spice"
 .include "gm_cell.spice"
-vsup vdd 0 {vdd}
-biib vdd ib i={10u*(temper+273.15)/300.15*0.5*pow(4,$K/15)}
-vcm vcm 0 0.9
-vrng rng 0 {vdd*$R}
-vrngb rng_b 0 {vdd*(1-$R)}
-rsp vcm inp 1k
-rsn vcm inn 1k
-xg inp inn outp outn dp dn vcm cm cm ib rng rng_b vdd 0 gm_cell
-vop outp vcm 0
-von outn vcm 0
+.param ibias={10u*0.5*pow(4,$K/15)} band=$R
+.include "$HERE/one_cell.sp"
 .control
 set num_threads=1
 save $SAVES
@@ -51,4 +44,4 @@ wrdata $NAME.txt md mdc mu mk
 .end
 DECK
 ngspice -b $NAME.sp > $NAME.log 2>&1
-python3 "$(dirname "$0")/headroom_best.py" $NAME.txt "$VARIANT $C code $K range $R"
+python3 "$HERE/headroom_best.py" $NAME.txt "$VARIANT $C code $K range $R"

@@ -1,8 +1,10 @@
 #!/bin/bash
 # Records for the headroom attempts at ff: the lag of one gm_cell's output current at 11 MHz, high
-# range, code 8, outputs held at vcm. Same scratch folder as headroom_window.sh.
+# range, ib of 10 uA at 27 C (between codes 7 and 8), outputs held at vcm. Same scratch folder as
+# headroom_window.sh.
 # usage: mirror_lag.sh CORNER VARIANT   (VARIANT: committed, long_mirror, longer_mirror)
 set -e
+HERE=$(cd "$(dirname "$0")" && pwd)
 C=$1; VARIANT=${2:-committed}
 case $VARIANT in
   committed) EDIT='' ;;
@@ -18,18 +20,8 @@ cat > lag_${VARIANT}_$C.sp <<DECK
 .include "lag_ota_$VARIANT.spice"
 .include "cmfb_dda.spice"
 .include "gm_cell.spice"
-vsup vdd 0 {vdd}
-biib vdd ib i={10u*(temper+273.15)/300.15}
-vcm vcm 0 0.9
-vrng rng 0 {vdd}
-vrngb rng_b 0 0
-vinp sp vcm dc 0 ac 0.5
-vinn sn vcm dc 0 ac -0.5
-rsp sp inp 1k
-rsn sn inn 1k
-xg inp inn outp outn dp dn vcm cm cm ib rng rng_b vdd 0 gm_cell
-vop outp vcm 0
-von outn vcm 0
+.param ibias=10u band=1
+.include "$HERE/one_cell.sp"
 .control
 set num_threads=1
 ac lin 3 1meg 21meg

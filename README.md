@@ -89,7 +89,8 @@ leaves) and the CMFB loop at X in the high range at code 15 (1.8 degrees, ss, -4
 
 That CI run took 25.5 minutes of wall time and 164 CPU-minutes on 8 cores, with nothing else
 running. The run of 90ce999 took 36 minutes while the crossing sweep ran three simulations
-alongside for its first 30 minutes. The sign-off spends about 27
+alongside for its first 30 minutes. Timed one run at a time at tt (`signoff sim ... -j 1`) and
+multiplied by the run counts, the sign-off spends about 27
 run-minutes in cutoff (42 runs), 23 in function (3), 19 in dcgain (36), 15 in bias_dac (13), 14 in
 thd (9), 12 in startup (2), 11 in cmfb (9) and under 4 in each of the rest. Each run trims and
 measures in one ngspice session, and operating points skip ngspice's failing direct Newton step
