@@ -16,10 +16,11 @@ equals f0. The units stay under the 30 um that the kit's MIM generator draws. Th
 by G, and G by the bias current, which the trim code scales. The capacitors are twice the first
 cut's, with twice the current, because the input noise power falls as 1/C at a fixed cutoff.
 
-Each capacitor sits under a poly resistor (175 Ohm under C1, 120 Ohm under C2, a 1.3 ns zero). The OTA's mirror pole lags each integrator by
-about 7 degrees at 20 MHz, which raises Q, and the zero of the resistor and the capacitor gives
-that phase back. Without it the high range's cutoff was 18% above four times the low range's, and
-the high range trimmed four codes lower.
+Each capacitor sits under a poly resistor (175 Ohm under C1, 120 Ohm under C2, a 1.3 ns zero).
+The OTA's mirror pole lags each transconductor's output current, by 4.8 degrees at 11 MHz in the
+high range at ss and -40 C and 7.4 degrees at ff and 125 C (one schematic cell at 10 uA of ib,
+``doc/records/mirror_lag.sh``). That lag raises Q and the high range's cutoff, and the zero of
+the resistor and the capacitor gives the phase back.
 
 Pins
 ----
