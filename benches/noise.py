@@ -4,6 +4,9 @@
 import re
 import sys
 
+import numpy as np
+
+from nepta import raw
 from nepta.bench import NOISE_SOURCES, Run, trimmed
 
 CONTRIBUTORS = 5
@@ -21,12 +24,21 @@ def main():
         # The summary point count of 1 makes ngspice keep each device's own total, in the plot
         # that the analysis leaves current.
         log = circuit.run("delete all\noption sparse\nnoise v(outp,outn) vdiff dec 20 1k 20meg 1\nprint all")
+
+        # input-referred density for the datasheet, from the spectrum plot just before the totals
+        density = circuit.raw()
+        circuit.run(f"setplot previous\nset filetype=ascii\nwrite {density.name} inoise_spectrum")
     if "Using SPARSE" not in log:
         raise SystemExit("noise: ngspice did not return to its default solver for the noise analysis")
     total = re.search(r"(?m)^inoise_total\s*=\s*(\S+)", log)
     if not total:
         raise SystemExit("noise: ngspice printed no inoise_total")
     print(f"vn_uvrms = {1e6 * float(total[1]):.3f}")
+
+    spectrum = raw.read_plot(density, "Noise Spectral")
+    freq = spectrum.scale.real
+    print(f"density_1meg_nv = {1e9 * np.interp(1e6, freq, spectrum['inoise_spectrum'].real):.2f}")
+    print(f"noise density: {density}")
 
     # largest contributors, by device and kind
     # ngspice names a device inside the IP inoise_total.m.xip..., and a kind after its last dot (id,
