@@ -67,7 +67,9 @@ The first CMFB bench gave 25 degrees of phase margin at node X in the high range
 with 80 degrees in the low range. In the high range the cmc diode drove the gates of 16 sink devices
 of W = 5, L = 1 (0.5 pF), which put its pole near 34 MHz, under the loop's 53 MHz crossing. The
 sinks are now W = 2.5, L = 0.5, and the CMFB current doubles to 20 uA per pair, which doubles the
-diode's gm at the same loop gain. The worst case is now 62 degrees (tt).
+diode's gm at the same loop gain. The cmfb bench then gave 62 degrees at tt on the schematic. The
+first cut's later sign-off run gave 72.5 degrees for the same node, range and code at ss and -40 C
+(attempt 3 under noise above the limit).
 
 A fixed current into the cmc diode latched the filter
 -----------------------------------------------------
@@ -108,10 +110,10 @@ High range cutoff 18% above four times the low range
 ----------------------------------------------------
 
 At the same code, the high range's cutoff was 4.7 to 4.8 times the low range's instead of the 4.2
-that the plan expected. The mirror's diode node has its pole near 170 MHz in the high range, where
-it carries five gates, and the 7 degrees of excess phase at 20 MHz raised Q and the cutoff. The
+that the architecture's budget expected (Nepta architecture, transconductor). The mirror's diode
+node has its pole near 170 MHz in the high range, where it carries five gates, and the 7 degrees of excess phase at 20 MHz raised Q and the cutoff. The
 high range trimmed about four codes lower than the low range (code 3 against 7 at tt), with two
-thirds of the planned current. A 350 Ohm poly resistor under each integrating capacitor now gives
+thirds of the budgeted current. A 350 Ohm poly resistor under each integrating capacitor now gives
 the phase back: the ratio is 4.1 to 4.3 over the corners, the peaking fell from 0.26 dB to none,
 and both ranges trim to codes 6 and 7 at tt. The stretch row cutoff_top fell from 35 to 28 MHz with
 it, since the top code had gained from the peaking.
@@ -203,8 +205,8 @@ The common-mode loop of one extracted cell (``signoff sim signoff/gm_cell.toml c
 had 5.6 degrees less margin than the schematic. The sink-gate nodes h2 to h4 (26 to 31 fF each) cost
 2.8 degrees and the CMFB's summing node cmp (19 fF) 2.4 degrees. The four sinks of a unit now stand
 together with their gate switches, and the CMFB loads beside the sense pairs, and the layout costs
-1 to 2.5 degrees. The cell is 168.5 x 68.1 um (11466 um2) against the 60 x 60 um of the plan, since
-the 56 bias units stand in one matched row and the mirror cascodes are 24 um wide.
+1 to 2.5 degrees. The cell is 168.5 x 68.1 um (11466 um2) against the 60 x 60 um budgeted in the
+architecture, since the 56 bias units stand in one matched row and the mirror cascodes are 24 um wide.
 
 
 A stale load in the one-cell CMFB bench

@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan was read twice by reviewers who had no part in it, and nothing was simulated for either
-reading. The first reading gave DR-1 to DR-9, the second DR-10 to DR-13. A third reading, of the
-first cut's netlists, benches, design notes, function waveforms and sign-off run, gave DR-14 to
-DR-20. The noise change doubled the capacitors and the current and gave gm_cell a pin of its own,
-so one more reviewer read the requirements, the plan and that change, by hand and without
-simulating, and gave R-1 to R-4. Each row gives the failing
-case, its severity, the fix or the reason for none, and the bench, row or test that covers it. A
-fault that is not built yet is listed in ``signoff/pending``.
+The architecture (Nepta architecture, all sections) was read twice for faults before any design
+work, each time from the requirements and the architecture alone, and nothing was simulated for
+either reading. The
+first reading gave DR-1 to DR-9, the second DR-10 to DR-13. A third reading, of the first cut's
+netlists, benches, design notes, function waveforms and sign-off run, gave DR-14 to DR-20. The
+noise change doubled the capacitors and the current and gave gm_cell a pin of its own, so the
+requirements, the architecture and that change were read once more, without simulating, which
+gave R-1 to R-4. Each row gives the failing case, its severity, the fix or the reason for none,
+and the row, bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
