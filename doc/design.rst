@@ -58,7 +58,15 @@ Transconductor
 
 Each transconductor (``gm_cell``) is a current-mirror OTA, ``ota_cm``, with its own common-mode
 feedback, ``cmfb_dda``. An lvt NMOS pair (two devices of W = 9 um, L = 2.25 um a side, 40 uA a
-side at code 7.5) feeds two PMOS diodes, and each diode drives an output mirror of four unit devices, so G = M gm1 with M = 4.
+side at code 7.5) feeds two PMOS diodes, and each diode drives an output mirror of four unit
+devices. The cell's transconductance is gm_eq = M gm1/2, where gm1 is that of one side of the pair
+and M is the count of active mirror units, 4 in the high range and 1 in the low range. It is
+defined as half the differential output current, with the outputs held at vcm, per volt of
+differential input, which is how the gm_cell bench and the model measure it. Each side's output
+then carries gm_eq times the differential input, so with C1 and C2 taken a side, the G of the
+equations above is 2 gm_eq = M gm1. At code 8 in the low range the gm_cell bench gives gm_eq =
+194 uS at tt (extracted, CI run of d0eff14).
+
 In the low range three units of each mirror have their gates switched from the diode to vdd, and
 their cascodes are switched off with them, so M = 1 and one tail current serves both ranges. The
 output sinks are four units as well and switch with the mirror units. Their gate, cmc, is driven
@@ -69,9 +77,10 @@ noise while the copy stays exact. The sink gates of units 2 to 4 are switched by
 for both sides, so the switches' own noise is common mode.
 
 The diodes are cascoded like the mirror units (a wide-swing diode), so that a diode and a unit see
-the same drain voltage. The cascodes are long (L = 0.7 um), which holds the copy within 2% at ff and
-125 C, where the hot lvt devices have the least output resistance. Each unit has its own cascode, which keeps
-the current density of the active units the same in both ranges. Every current ratio is a count of
+the same drain voltage. The cascodes are long (L = 0.7 um) because the hot lvt devices have the
+least output resistance at ff and 125 C, where short ones let the copy drift and the output common
+mode with it (design notes, output common mode 25 mV high at ff and 125 C). Each unit has its
+own cascode, which keeps the current density of the active units the same in both ranges. Every current ratio is a count of
 identical single-finger devices, because the kit's multi-finger models do not scale by nf.
 
 The CMFB is a differential-difference pair: outp against vcm and outn against vcm, each pair with a
