@@ -10,6 +10,7 @@ LEAVES = ota_cm cmfb_dda bias_dac
 all: netlists trim_dec
 
 include mk/trim_dec.mk
+include mk/flow.mk
 include mk/bias_dac.mk
 include mk/crossings.mk
 include mk/layout.mk
