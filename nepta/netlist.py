@@ -9,11 +9,13 @@ class NetlistError(Exception):
 
 
 def source(path, cell):
-    """'extracted by Magic', 'schematic' or the like: the comment just above the cell's .subckt.
+    """'extracted by Magic', 'schematic' or the like: the comment that heads the cell.
 
     signoff heads an extracted cell with "* CELL, extracted by ..." and a schematic with "* CELL".
-    A netlist without the cell, or two definitions of it, fails, since then the run's own copy
-    may be what was simulated.
+    A schematic's own subcircuits may stand between that line and the cell's .subckt, so whole
+    .subckt blocks and blank lines are passed over, and any other line there fails. A netlist
+    without the cell, or two definitions of it, fails, since then the run's own copy may be what
+    was simulated.
     """
     path = Path(path)
     if not path.is_file():
@@ -22,8 +24,15 @@ def source(path, cell):
     starts = [k for k, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{re.escape(cell)}\s", line)]
     if len(starts) != 1:
         raise NetlistError(f"{path}: {len(starts)} definitions of {cell}, where one was expected")
+    inside = False
     for line in reversed(lines[:starts[0]]):
+        if inside:
+            inside = not re.match(r"(?i)^\.subckt\s", line)
+            continue
         if not line.strip():
+            continue
+        if re.match(r"(?i)^\.ends\b", line):
+            inside = True
             continue
         found = re.match(rf"^\*\s*{re.escape(cell)}\s*(?:,\s*(.+?))?\s*$", line)
         if found:
