@@ -27,7 +27,7 @@ hierarchy -top trim_dec
 opt_clean
 
 # output drivers
-# rng and rng_b each carry 0.4 pF to four transconductors, every therm bit 60 fF to four DAC legs.
+# rng and rng_b each carry 0.4 pF to four transconductors, and every therm bit drives one bias_dac leg switch.
 # A buf_2 ahead of each buf_16 gives the range outputs the depth of the mux and buffer on every
 # therm bit. With buf_8 instead, rng and rng_b would settle about 0.4 ns after the code.
 iopadmap -bits -outpad sky130_fd_sc_hd__buf_2 A:X w:rng w:rng_b
