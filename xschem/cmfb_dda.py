@@ -17,7 +17,7 @@ for pair in "ab":
                   "same unit as the OTA's tail" if k == 0 and pair == "a" else "")
 
 # sense pairs: outp and outn each against vcm
-note = "10 uA, gm/Id about 9: the loop gain rests on it; lvt for the 0.2 V tail"
+note = "10 uA at gm/Id of about 9, which sets the loop gain. lvt leaves the tail 0.2 V."
 sheet.fet("MA1", "nfet_01v8_lvt", "cmp", "outp", "sa", "vss", 3, 2.25, 1, note)
 sheet.fet("MA2", "nfet_01v8_lvt", "cmq", "vcm", "sa", "vss", 3, 2.25, 1)
 sheet.fet("MB1", "nfet_01v8_lvt", "cmp", "outn", "sb", "vss", 3, 2.25, 1)

@@ -27,7 +27,7 @@ for k in range(32):
 # input pair, two devices a side for the common-centroid layout
 # 40 uA a side. The pair's current and the capacitors were both doubled for noise, since in
 # the high range the pair's gm is only a quarter of G.
-note = "lvt keeps the tail at 0.2 V at ss -40 C; 40 um2 a side for flicker; gm/Id about 10"
+note = "lvt keeps the tail at 0.2 V at ss and -40 C. Each side has 40 um2 for flicker noise and runs at gm/Id of about 10."
 for side, gate in (("1", "inp"), ("2", "inn")):
     for half in "ab":
         sheet.fet(f"M{side}{half}", "nfet_01v8_lvt", "dp" if side == "1" else "dn", gate, "tail", "vss", 9, 2.25, 1,
@@ -38,19 +38,21 @@ for side in "pn":
     sheet.fet(f"MD{side}", "pfet_01v8_lvt", f"a{side}", f"d{side}", "vdd", "vdd", 10, 0.5, 1, "diode = one unit, lvt for headroom")
     sheet.fet(f"MDC{side}", "pfet_01v8_lvt", f"d{side}", "vcp", f"a{side}", "vdd", 24, 0.7, 1, "as the unit cascodes")
 
-# output mirrors: dp to outn, dn to outp; units 2-4 switched off in the low range
+# output mirrors, dp to outn and dn to outp
+# In the high range a transmission gate (MS, MSX) joins the gates of units 2 to 4 to the diode.
+# In the low range it opens and MO pulls those gates to vdd, which leaves unit 1 alone.
 for side, diode, out in (("n", "dp", "outn"), ("p", "dn", "outp")):
     for k in range(1, 5):
         gate = diode if k == 1 else f"g{side}{k}"
         sheet.fet(f"MU{side}{k}", "pfet_01v8_lvt", f"c{side}{k}", gate, "vdd", "vdd", 10, 0.5, 1,
-                  "unit = diode; short for the mirror pole, wide enough for 0.2 V across it" if k == 1 else "")
+                  "Same as the diode. Short for the mirror pole, and wide enough for 0.2 V across it." if k == 1 else "")
         sheet.fet(f"MK{side}{k}", "pfet_01v8_lvt", out, "vcp" if k == 1 else "vcq", f"c{side}{k}", "vdd", 24, 0.7, 1,
-                  "own cascode, so density does not move with range; L 0.7 for a 2% copy at ff 125 C" if k == 1 else "")
+                  "Own cascode, so the current density does not move with the range. L 0.7 holds the copy at ff and 125 C." if k == 1 else "")
         if k > 1:
             sheet.fet(f"MS{side}{k}", "pfet_01v8_lvt", f"g{side}{k}", "rng_b", diode, "vdd", 1.7, 0.35, 1,
-                      "lvt: dp sits at 0.75 V at ss -40 C" if k == 2 else "")
+                      "lvt, since dp sits at 0.75 V at ss and -40 C" if k == 2 else "")
             sheet.fet(f"MSX{side}{k}", "nfet_01v8_lvt", f"g{side}{k}", "rng", diode, "vss", 1.7, 0.35, 1,
-                      "nmos half: the pmos alone lagged 2.5 dB of peaking at ss -40 C" if k == 2 else "")
+                      "NMOS half, since the diode node is too low for a PMOS switch alone at ss and -40 C" if k == 2 else "")
             sheet.fet(f"MO{side}{k}", "pfet_01v8_lvt", f"g{side}{k}", "rng", "vdd", "vdd", 1.7, 0.35, 1)
 
 # cascode gates of units 2-4: off with their units in the low range. An lvt unit with its gate at
@@ -59,16 +61,17 @@ sheet.fet("MCS", "pfet_01v8_lvt", "vcq", "rng_b", "vcp", "vdd", 1.7, 0.35, 1)
 sheet.fet("MCSX", "nfet_01v8_lvt", "vcq", "rng", "vcp", "vss", 1.7, 0.35, 1, "vcp is 0.45 V at ss -40 C")
 sheet.fet("MCO", "pfet_01v8_lvt", "vcq", "rng", "vdd", "vdd", 1.7, 0.35, 1)
 
-# sinks: two devices of 20 uA each a unit, switched with the mirror units
-# L 0.5 keeps the gate load on cmc low: in the high range cmc drives all 16. Their channel and
-# flicker noise were 40% of the filter's, so each has about 1 kOhm of poly under it (gm R about 0.26),
-# and the cmc diode the same, which keeps the copy 1:1.
+# output sinks, switched with the mirror units
+# Each unit is two devices of 20 uA, and each device is a copy of the cmc diode. L 0.5 keeps the
+# load on cmc low, since cmc drives all 16 sink gates in the high range. Their channel and flicker
+# noise were 40% of the filter's, so each device has about 1 kOhm of poly under its source (gm R
+# about 0.26). The cmc diode has the same, which keeps the copy 1:1.
 for side, out in (("n", "outn"), ("p", "outp")):
     for k in range(1, 5):
         gate = "cmc" if k == 1 else f"h{k}"
         for half in "ab":
             sheet.fet(f"MQ{side}{k}{half}", "nfet_01v8", f"e{side}{k}{half}", gate, f"r{side}{k}{half}", "vss", 5, 0.5, 1,
-                      "sink unit = cmc diode; small gates for the cmc pole" if k == 1 and half == "a" else "")
+                      "Same as the cmc diode. Small gates keep the cmc pole high." if k == 1 and half == "a" else "")
             sheet.res(f"RQ{side}{k}{half}", f"r{side}{k}{half}", "vss", 0.69, 1,
                       "degeneration, 20 mV at ib = 10 uA" if k == 1 and half == "a" else "")
             sheet.fet(f"MR{side}{k}{half}", "nfet_01v8", out, "vcn", f"e{side}{k}{half}", "vss", 6, 0.5, 1,
@@ -79,7 +82,7 @@ for side, out in (("n", "outn"), ("p", "outp")):
 # ss and 125 C. Shared, it is common mode and cancels.
 for k in range(2, 5):
     sheet.fet(f"MH{k}", "nfet_01v8_lvt", f"h{k}", "rng", "cmc", "vss", 1.68, 0.15, 1,
-              "lvt: cmc near 0.9 V at ss -40 C; four gates" if k == 2 else "")
+              "lvt, to pass cmc at about 0.9 V at ss and -40 C. It drives four sink gates." if k == 2 else "")
     sheet.fet(f"MHF{k}", "nfet_01v8_lvt", f"h{k}", "rng_b", "vss", "vss", 0.84, 0.15, 1)
 
 # cmc diode: one sink device with its resistor and cascode, fixed in both ranges so that the sinks
@@ -93,7 +96,7 @@ sheet.fet("MNDC", "nfet_01v8", "cmc", "vcn", "nb", "vss", 6, 0.5, 1)
 for k in range(2):
     sheet.fet(f"MBC{k}", d="vcp", g="ib", s="vss", b="vss", **UNIT)
     sheet.fet(f"MBR{k}", d="vrp", g="ib", s="vss", b="vss", **UNIT)
-sheet.fet("MBP", "pfet_01v8_lvt", "vcp", "vcp", "vdd", "vdd", 1, 3, 1, "weak diode: vcp leaves 0.35 V across the units; at L 2 a unit of G3 left saturation by 23 mV at ss, 200 mVpp")
+sheet.fet("MBP", "pfet_01v8_lvt", "vcp", "vcp", "vdd", "vdd", 1, 3, 1, "Weak diode, so vcp leaves 0.35 V across the units. At L 2 a unit of G3 left saturation by 23 mV at ss with 200 mVpp.")
 sheet.fet("MBQ", "pfet_01v8_lvt", "vrp", "vrp", "vdd", "vdd", 2, 1, 1)
 sheet.fet("MBS", "pfet_01v8_lvt", "vcn", "vrp", "vdd", "vdd", 2, 1, 1)
 sheet.fet("MBN", "nfet_01v8", "vcn", "vcn", "vnr", "vss", 1, 4, 1, "weak diode: vcn leaves 0.3 V across the sinks")
