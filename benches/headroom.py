@@ -15,7 +15,8 @@ from nepta.bench import Run, deck, pin_commands
 from nepta.devices import transistors
 from nepta.ngspice import run as ngspice_run
 
-CODES, BANDS, SWINGS = (0, 15), (0, 1), (100, 200)
+# (code, range, swing in mVpp), in the order that the deck runs them
+CASES = [(code, band, swing) for code in (0, 15) for band in (0, 1) for swing in (100, 200)]
 CELLS = ("xip.xg1", "xip.xg2", "xip.xg3", "xip.xg4")
 SWITCH_GATES = {"rng", "rng_b"}
 CONDUCTING_A = 0.2e-6
@@ -78,29 +79,25 @@ def main():
     devices = [device for device in transistors(run.netlist, "gm_cell") if device.gate not in SWITCH_GATES]
     lines = [OPTIONS, "vsp sp vref dc 0 sin(0 0 1meg)", "vsn sn vref dc 0 sin(0 0 1meg)", ".control", "set num_threads=1",
              *save_lines(devices)]
-    for code in CODES:
-        for band in BANDS:
-            for swing in SWINGS:
-                lines += case_lines(run.vdd, code, band, swing)
+    for case in CASES:
+        lines += case_lines(run.vdd, *case)
     ngspice_run(deck(run.header, run.netlist, lines + [".endc"], "nepta headroom"), run.folder, "headroom", timeout_s=1800)
 
     cases = {}
-    for code in CODES:
-        for band in BANDS:
-            for swing in SWINGS:
-                label = f"{swing} mVpp, code {code}, {('low', 'high')[band]} range"
-                plot = raw.read_plot(run.folder / f"headroom_{code}_{band}_{swing}.raw")
-                levels = {node: float(plot[node].real[0]) for node in STATE_NODES}
-                off = headroom.off_level(levels, VCM, STATE_BAND)
-                if off:
-                    print(f"{label}: latched operating point, {off}")
-                    cases[(label, "")] = LATCHED_MV
-                    continue
-                judged = conducting(plot, devices)
-                device, margin = headroom.least(headroom.margins(plot, judged))
-                print(f"margin_{code}_{('lo', 'hi')[band]}_{swing}_mv = {1e3 * margin:.2f}")
-                print(f"least margin at {label}: {device} of {len(judged)} conducting devices")
-                cases[(label, device)] = 1e3 * margin
+    for code, band, swing in CASES:
+        label = f"{swing} mVpp, code {code}, {('low', 'high')[band]} range"
+        plot = raw.read_plot(run.folder / f"headroom_{code}_{band}_{swing}.raw")
+        levels = {node: float(plot[node].real[0]) for node in STATE_NODES}
+        off = headroom.off_level(levels, VCM, STATE_BAND)
+        if off:
+            print(f"{label}: latched operating point, {off}")
+            cases[(label, "")] = LATCHED_MV
+            continue
+        judged = conducting(plot, devices)
+        device, margin = headroom.least(headroom.margins(plot, judged))
+        print(f"margin_{code}_{('lo', 'hi')[band]}_{swing}_mv = {1e3 * margin:.2f}")
+        print(f"least margin at {label}: {device} of {len(judged)} conducting devices")
+        cases[(label, device)] = 1e3 * margin
 
     (label, device), value = worst.pick(cases)
     print(f"sat_margin_mv = {value:.2f}")
