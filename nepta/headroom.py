@@ -7,8 +7,8 @@ import numpy as np
 from nepta import worst
 from nepta.measure import MeasureError
 
-# @m.<path>.m<model>[vds], as ngspice names a saved device parameter of a kit subcircuit; its
-# raw files write the name inside v( )
+# @m.<path>.m<model>[vds], as ngspice names a saved device parameter of a kit subcircuit. Its raw
+# files write the name inside v( ).
 PARAMETER = re.compile(r"^(?:v\()?@m\.(?P<device>.+)\.msky130_fd_pr__\w+\[(?P<name>vds|vdsat)\]\)?$")
 
 
@@ -55,7 +55,7 @@ def least(margins_by_device):
 
 
 def off_level(levels, target, band):
-    """{node: level} of the nodes more than band from target; a missing or NaN level counts as off."""
+    """{node: level} of the nodes more than band from target. A missing or NaN level counts as off."""
     if not levels:
         raise MeasureError("no levels to check")
     return {node: level for node, level in levels.items()
