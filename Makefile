@@ -15,6 +15,7 @@ include mk/bias_dac.mk
 include mk/crossings.mk
 include mk/layout.mk
 include mk/sampler.mk
+include mk/model.mk
 
 # xschem leaves
 # The schematics are typed out by their scripts; xschem then netlists every one.
