@@ -57,7 +57,7 @@ Transconductor
 --------------
 
 Each transconductor (``gm_cell``) is a current-mirror OTA, ``ota_cm``, with its own common-mode
-feedback, ``cmfb_dda``. An lvt NMOS pair (two devices of W = 9 um, L = 2.25 um a side, 40 uA a
+feedback, ``cmfb_dda``. An lvt NMOS pair (two devices of W = 10.5 um, L = 2.25 um a side, 40 uA a
 side at code 7.5) feeds two PMOS diodes, and each diode drives an output mirror of four unit
 devices. The cell's transconductance is gm_eq = M gm1/2, where gm1 is that of one side of the pair
 and M is the count of active mirror units, 4 in the high range and 1 in the low range. It is

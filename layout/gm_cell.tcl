@@ -7,7 +7,7 @@ set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layo
 # nf is the number of segments in series
 array set size {
     unit         {nfet_01v8        5    2    1}
-    pair         {nfet_01v8_lvt    9    2.25 1}
+    pair         {nfet_01v8_lvt    10.5 2.25 1}
     sense        {nfet_01v8_lvt    3    2.25 1}
     mirror       {pfet_01v8_lvt    10   0.5  1}
     cascode      {pfet_01v8_lvt    24   0.7  1}

@@ -26,11 +26,12 @@ for k in range(32):
 
 # input pair, two devices a side for the common-centroid layout
 # 40 uA a side. The pair's current and the capacitors were both doubled for noise, since in
-# the high range the pair's gm is only a quarter of G.
-note = "lvt keeps the tail at 0.2 V at ss and -40 C. Each side has 40 um2 for flicker noise and runs at gm/Id of about 10."
+# the high range the pair's gm is only a quarter of G. W is 10.5 rather than 9, so the pair runs
+# a little further into weak inversion and the top trim code reaches 30 MHz at tt, at some THD.
+note = "lvt keeps the tail at 0.2 V at ss and -40 C. Each side has 47 um2 for flicker noise and runs at gm/Id of about 10."
 for side, gate in (("1", "inp"), ("2", "inn")):
     for half in "ab":
-        sheet.fet(f"M{side}{half}", "nfet_01v8_lvt", "dp" if side == "1" else "dn", gate, "tail", "vss", 9, 2.25, 1,
+        sheet.fet(f"M{side}{half}", "nfet_01v8_lvt", "dp" if side == "1" else "dn", gate, "tail", "vss", 10.5, 2.25, 1,
                   note if side == "1" and half == "a" else "")
 
 # mirror diodes, wide-swing: the cascode matches the diode's drain to the units'
