@@ -334,3 +334,30 @@ broad. Where the fallback is taken, the benches now run ``op`` again and read bo
 Y: within 0.1 V of vcm the bench goes on and prints a note; otherwise it stops with the levels
 found. The headroom deck makes the same check after each operating point and reports a margin of
 -1 V for a latched one.
+
+Decoder flow without its output drivers
+---------------------------------------
+
+The first run of the stock OpenROAD flow on trim_dec removed all 19 buffers of the synthesised
+netlist in timing-driven placement, and port buffering then put a clkdlybuf4s15_1 delay cell on
+every pin (RSZ-0026 to RSZ-0028 in the placement log). The buffers are the drivers that the
+synthesis script sized for the range switches and the DAC legs. The flow now runs with
+``GPL_TIMING_DRIVEN = 0`` and ``DONT_BUFFER_PORTS = 1``, and the routed netlist has the same 79
+cells as the synthesised one.
+
+Planted faults and the rows that catch them
+-------------------------------------------
+
+A thermometer bit off by one was the first planted logic fault. It ties a mux input to 1, and the
+gate netlist has no tie cells, so ``synth/gates_to_spice.py`` stopped and the build failed before
+any bench ran. The logic fault is now the range select swapped, which synthesises cleanly and which
+the logic bench fails with 480 mismatches on the RTL and on the gates.
+
+A strap across the first output cascode of each mirror in the drawn cell was meant to fail the DC
+gain rows. It moved the DC gain by only 0.07 dB at ss and 125 C (-0.481 against -0.409 dB in the
+low range, ``signoff sim signoff/nepta.toml dcgain --corner ss --at temp=125`` on commit 821e4de,
+extracted), because the bare
+unit's small-signal output conductance is still small there. Its large-signal copy is what moves:
+without the cascode the unit copies at the output's drain voltage, and the low range's gm_eq rises
+16 to 20%. The fault therefore names the row mirror_ratio, which it fails at tt, ss and ff (3.51 to
+3.58 against 3.9 to 4.1, ``gm_cell`` bench on the same commit).
