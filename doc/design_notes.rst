@@ -361,3 +361,24 @@ unit's small-signal output conductance is still small there. Its large-signal co
 without the cascode the unit copies at the output's drain voltage, and the low range's gm_eq rises
 16 to 20%. The fault therefore names the row mirror_ratio, which it fails at tt, ss and ff (3.51 to
 3.58 against 3.9 to 4.1, ``gm_cell`` bench on the same commit).
+
+Stretch rows
+------------
+
+The two stretch rows pull the input pair in opposite directions. A wider pair runs further into
+weak inversion, where its gm grows faster with the bias current, so the top trim code gains more
+than the middle codes and the trim window moves down. A narrower pair has a wider linear range, but
+the trim then raises its current to reach the same transconductance, and the output mirrors copy
+that current four times in the high range.
+
+For cutoff_top (29.4 MHz extracted with W = 9 um), 36 tail units and lead resistors 25% lower each
+gained 4 to 5% on the schematic but cost 3.3 and 4.5 degrees of the CMFB margin at ss and -40 C,
+which had 1.8 degrees to spare as extracted. The pair at W = 10.5 um gives 32.1 MHz as extracted,
+0.6 degrees more CMFB margin and 2.46 mW, and the fast part still trims at code 1 in the high
+range. It costs about 2 dB of THD (thd_ff_cold -43.4 dBc, still met) and was kept
+(``doc/records/cutoff_top_attempts.txt``).
+
+thd_200 was -38.1 dBc at ss on the schematic with W = 9 um and is -35.6 with W = 10.5 um. A pair
+of W = 7.5 um gives -43.7 dBc at ss, but the power bench then reads 3.85 mW at tt, and W = 6 um
+loses the trim at ss as well. Within the 3 mW limit this pair cannot reach -40 dBc at 200 mVpp
+(``doc/records/thd_200_attempts.txt``).
