@@ -23,6 +23,9 @@ def main():
                 circuit.set(code_lo=code, code_hi=code, range_hi=int(band == "hi"))
                 freq, response = circuit.response(TARGETS[band] / 100, TARGETS[band] * 3, 200, "dec")
                 figures[code] = error_pct(measure.cutoff(freq, response), band)
+                if code == result.code:
+                    # the datasheet plots this sweep
+                    print(f"trimmed response {band}: {circuit.last_response.name}")
             print(f"fc_{band}_err_pct = {figures[result.code]:.4f}")
             print(f"fc_{band}8_err_pct = {figures[8]:.4f}")
     return 0

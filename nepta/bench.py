@@ -145,6 +145,7 @@ class Filter:
         self.vdd = vdd
         self.pins = (8, 8, 0)
         self.count = 0
+        self.last_response = None
         self.session = Session(deck(header, netlist, [SOLVER, SAVED, *sources], f"nepta {name}"), folder, name)
 
     def raw(self):
@@ -171,6 +172,7 @@ class Filter:
         path = self.raw()
         self.run(f"ac {spacing} {points} {start} {stop}\nset filetype=ascii\nlet h = v(outp) - v(outn)\nwrite {path.name} h")
         plot = raw.read_plot(path)
+        self.last_response = path
         return plot.scale.real, np.asarray(plot["h"])
 
     def trim_response(self, target):
