@@ -3,8 +3,7 @@ Design review
 
 The architecture (Nepta architecture, all sections) was read twice for faults before any design
 work, each time from the requirements and the architecture alone, and nothing was simulated for
-either reading. The
-first reading gave DR-1 to DR-9, the second DR-10 to DR-13. A third reading, of the first cut's
+either reading. The first reading gave DR-1 to DR-9, the second DR-10 to DR-13. A third reading, of the first cut's
 netlists, benches, design notes, function waveforms and sign-off run, gave DR-14 to DR-20. The
 noise change doubled the capacitors and the current and gave gm_cell a pin of its own, so the
 requirements, the architecture and that change were read once more, without simulating, which
@@ -31,8 +30,8 @@ and the row, bench or run that covers it.
      - At ss, -40 C and 1.62 V the standard PMOS diode pulls the input pair out of saturation.
      - high
      - lvt diodes and mirrors, a wide-swing diode and cascode biases from replicas of ib.
-     - bench headroom: worst saturation margin of the signal path at codes 0 and 15, both ranges,
-       35 mV of input; 28 mV at ss, -40 C, 1.62 V in the sign-off run on the schematic
+     - row headroom at ss (-40 C, 1.62 V): worst saturation margin of every signal-path device
+       over a tone, codes 0 and 15, both ranges
    * - DR-3
      - Node X carries three CMFB loops. Breaking one measures a meaningless margin.
      - high
@@ -90,7 +89,8 @@ and the row, bench or run that covers it.
      - high
      - A bias_dac bench sweeps all 16 codes and prints the end ratios, the largest and smallest
        step and the match of the four outputs.
-     - the project's rows dac_step, dac_ratio_lo, dac_ratio_hi and dac_match
+     - the project's rows dac_step, dac_ratio_lo, dac_ratio_hi and dac_match; the planted fault
+       with two legs swapped (tests/cases/bias_dac_swapped_legs.patch), which fails dac_step
    * - DR-13
      - The rows that the specification sets on the extracted core sit in a configuration of
        schematics, so a layout that adds load on cmc would pass.
@@ -144,8 +144,8 @@ and the row, bench or run that covers it.
      - The low range's response flattens near -58 dB between 250 and 500 MHz, and no row judges
        it.
      - low
-     - The datasheet is to plot the response to 1 GHz and state the floor.
-     - not built yet (the datasheet, in signoff/pending)
+     - The model records the response to 1 GHz in both ranges, and the datasheet states the floor.
+     - ``make model_records`` (response record); the datasheet's stopband section
    * - R-1
      - C1 and C2 are single cap_mim_m3_1 squares of 62 and 75 um. The kit's Magic generator stops
        at 30 um a side and its KLayout deck flags capm.6 above 40 um, so they cannot be drawn as
@@ -163,7 +163,7 @@ and the row, bench or run that covers it.
      - low
      - The stated values are corrected. The rows stand, since they simulate the drawn device.
        Lengthening the resistors would cost CMFB margin at ss and -40 C.
-     - gm_cell and headroom benches
+     - rows mirror_ratio, headroom and cmfb_pm
    * - R-3
      - The biquad joins each cell's cmfb and cmc pins with no wire estimate, and in the drawn cell
        the two pins are 57 to 105 um apart (5 to 10 fF), while the worst CMFB loop keeps about
@@ -175,8 +175,9 @@ and the row, bench or run that covers it.
      - rows cmfb_pm and cmfb_pm_cell
    * - R-4
      - Four gm_cells (45864 um2) and the MIM capacitors (18938 um2) take 0.065 mm2 before the DAC,
-       the decoder and the wiring, over the 0.05 mm2 of the plan. The MIMs cannot lie over the
+       the decoder and the wiring, over the 0.05 mm2 budgeted in the architecture. The MIMs cannot lie over the
        cells, which use metal3.
      - low
-     - The datasheet is to report the built area. The plan's figure is a budget, not a row.
-     - datasheet (pending)
+     - The datasheet reports the drawn gm_cell and estimates the rest. The architecture's figure
+       is a budget, not a row.
+     - the datasheet's area section; ``gm_cell.area_um2`` of ``signoff run signoff/gm_cell.toml``
