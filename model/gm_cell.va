@@ -94,6 +94,9 @@ module gm_cell_va(inp, inn, outp, outn, dp, dn, vcm, cmc, cmfb, ib, rng, rng_b, 
         law = ref * exp(slope * u + bend * u * u);
     endfunction
 
+    // Every capacitance is written as a charge, ddt(c V). Written as c ddt(V), with c following
+    // the range and bias pins, the model biquad's transient took picosecond steps from its start
+    // and stopped with "Timestep too small".
     analog begin
         // bias
         i_bias = ib_ref * limexp((V(ib, vss) - vib_ref) / vib_slope);
@@ -114,8 +117,8 @@ module gm_cell_va(inp, inn, outp, outn, dp, dn, vcm, cmc, cmfb, ib, rng, rng_b, 
         I(dp, vss) <+ i_q + i_pair / 2;
         I(dn, vss) <+ i_q - i_pair / 2;
         c_in = law(cin_ref, cin_slope, cin_bend, x);
-        I(inp, vss) <+ c_in * ddt(V(inp, vss));
-        I(inn, vss) <+ c_in * ddt(V(inn, vss));
+        I(inp, vss) <+ ddt(c_in * V(inp, vss));
+        I(inn, vss) <+ ddt(c_in * V(inn, vss));
 
         // mirror diodes, linear about their bias point
         g_d = law(gd_ref, gd_slope, gd_bend, x);
@@ -123,15 +126,15 @@ module gm_cell_va(inp, inn, outp, outn, dp, dn, vcm, cmc, cmfb, ib, rng, rng_b, 
         tau = law(tau_lo_ref, tau_lo_slope, tau_lo_bend, x) * (1 - w)
             + law(tau_hi_ref, tau_hi_slope, tau_hi_bend, x) * w;
         c_d = g_d * tau / 2;
-        I(vdd, dp) <+ i_q + g_d * (V(vdd, dp) - v_sg) + c_d * ddt(V(vdd, dp));
-        I(vdd, dn) <+ i_q + g_d * (V(vdd, dn) - v_sg) + c_d * ddt(V(vdd, dn));
+        I(vdd, dp) <+ i_q + g_d * (V(vdd, dp) - v_sg) + ddt(c_d * V(vdd, dp));
+        I(vdd, dn) <+ i_q + g_d * (V(vdd, dn) - v_sg) + ddt(c_d * V(vdd, dn));
 
         // mirror pole: the units' gates follow the diode through a node of the same conductance
         // and capacitance. The cascoded mirror's phase grows almost linearly up to 50 MHz, which
         // two equal poles follow better than one: at 20 MHz in the high range they lose 0.8% of
         // the gain where the transistors lose 0.7%, and one pole of the same phase loses 1.6%.
-        I(gp, vss) <+ g_d * (V(gp, vss) - V(vdd, dp)) + c_d * ddt(V(gp, vss));
-        I(gn, vss) <+ g_d * (V(gn, vss) - V(vdd, dn)) + c_d * ddt(V(gn, vss));
+        I(gp, vss) <+ g_d * (V(gp, vss) - V(vdd, dp)) + ddt(c_d * V(gp, vss));
+        I(gn, vss) <+ g_d * (V(gn, vss) - V(vdd, dn)) + ddt(c_d * V(gn, vss));
 
         // output mirrors, M units each a copy of the diode (dp drives outn)
         I(vdd, outn) <+ m * (i_q + g_d * (V(gp, vss) - v_sg));
@@ -142,8 +145,8 @@ module gm_cell_va(inp, inn, outp, outn, dp, dn, vcm, cmc, cmfb, ib, rng, rng_b, 
             + law(go_hi_ref, go_hi_slope, go_hi_bend, x) * w;
         c_o = law(co_lo_ref, co_lo_slope, co_lo_bend, x) * (1 - w)
             + law(co_hi_ref, co_hi_slope, co_hi_bend, x) * w;
-        I(outp, vss) <+ g_o * V(outp, vcm) + c_o * ddt(V(outp, vss));
-        I(outn, vss) <+ g_o * V(outn, vcm) + c_o * ddt(V(outn, vss));
+        I(outp, vss) <+ g_o * V(outp, vcm) + ddt(c_o * V(outp, vss));
+        I(outn, vss) <+ g_o * V(outn, vcm) + ddt(c_o * V(outn, vss));
 
         // common-mode loop: the sense current leaves at cmfb, the biquad joins cmfb to cmc, and
         // the cmc diode sets the sinks
@@ -154,7 +157,7 @@ module gm_cell_va(inp, inn, outp, outn, dp, dn, vcm, cmc, cmfb, ib, rng, rng_b, 
         v_ocm = (V(outp, vss) + V(outn, vss)) / 2;
         I(vdd, cmfb) <+ i_q / sink_ratio + g_cm * (v_ocm - V(vcm, vss));
         i_c = i_q / sink_ratio + g_c * (V(cmc, vss) - v_c);
-        I(cmc, vss) <+ i_c + c_c * ddt(V(cmc, vss));
+        I(cmc, vss) <+ i_c + ddt(c_c * V(cmc, vss));
         I(outp, vss) <+ m * sink_ratio * i_c;
         I(outn, vss) <+ m * sink_ratio * i_c;
     end
