@@ -168,8 +168,53 @@ Benches
    * - logic
      - command: the decoder's Icarus testbench and reset test, RTL and gates
      - failures, x_outputs
+   * - flow
+     - command: the decoder placed and routed by the stock OpenROAD flow, OpenSTA at the slow and
+       fast corners with a 5% derate
+     - violations, slack_slow_ns, slack_fast_ns
+   * - model
+     - command: fits the Verilog-A model to one gm_cell and the DAC at the run's corner, then the
+       model biquad against the transistor biquad at codes 0, 8 and 15
+     - fc_lo_err_pct, fc_hi_err_pct and every parameter
 
 Every bench drives iref from a PTAT source, vcm through 1 kOhm, the input through 1 kOhm a side,
 and loads the outputs with the sampler in track. The command benches share their deck and trim code
 (``nepta/bench.py``), and they set the trim pins by altering their sources, so a search keeps its
 mismatch sample and never reloads the circuit.
+
+Decoder flow
+------------
+
+The decoder's gate netlist, the one that the logic bench simulates, goes through the stock
+OpenROAD flow for sky130hd (``make flow``, ``flow/config.mk``) at the slow and fast corners. The
+decoder has no clock, so its pin-to-pin paths are timed against a virtual clock of 10 ns, one ADC
+sample at 100 MS/s, which bounds how long a live range switch takes to reach every output
+(``flow/trim_dec.sdc``). OpenSTA then reads the routed design with one corner loaded at a time and
+a 5% derate, and the flow bench reads the route's violation counts and both slacks.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/cases/`` that signoff applies to a copy of the project, and the
+named row must fail there while it passes on the clean project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - slip
+     - fails
+   * - ``gm_cell_layout_uncrossed_mirrors.patch``
+     - the drawn mirrors without their cross-over to the outputs
+     - LVS of ``signoff/gm_cell.toml``
+   * - ``gm_cell_layout_strapped_cascodes.patch``
+     - the first output cascode of each mirror strapped drain to source in the drawn cell, which
+       moves the model's transconductance and output conductance
+     - mirror_ratio
+   * - ``bias_dac_swapped_legs.patch``
+     - two DAC legs on each other's thermometer bit, which changes only code 14, above every code
+       that the sign-off's parts trim to
+     - dac_step
+   * - ``trim_dec_swapped_range.patch``
+     - the decoder's range select swapped
+     - logic_bench
