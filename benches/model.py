@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""model bench: fit gm_cell's Verilog-A model at the run's corner, then the model biquad's cutoff against the transistors'."""
+"""model bench: gm_cell's Verilog-A model fitted at the run's corner and held against the transistors, and the records run on it."""
 
 import csv
 import json
@@ -53,7 +53,7 @@ def cutoff(circuit, band, code):
 
 def main():
     run = Run.from_environment()
-    params, netlist = fitted(run)
+    _, netlist = fitted(run)
 
     # both biquads at the same codes
     found = {}
