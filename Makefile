@@ -6,7 +6,7 @@ VENV_PYTHON = .venv/bin/python
 VENV = .venv/requirements.txt
 LEAVES = ota_cm cmfb_dda bias_dac
 
-.PHONY: all netlists test signoff filter clean
+.PHONY: all netlists test signoff filter datasheet clean
 all: netlists trim_dec
 
 include mk/trim_dec.mk
@@ -54,6 +54,12 @@ signoff: all $(VENV)
 # the filter at typical: trims both ranges and prints each code and cutoff
 filter: all $(VENV)
 	$(VENV_PYTHON) -m nepta filter --corner tt
+
+# the datasheet's tables and plots, from the last sign-off run in build/signoff and the model records
+# RUN names that run in every title, e.g. make datasheet RUN="signoff run of commit 1234567"
+datasheet: $(VENV)
+	@test -n "$(RUN)" || { echo "datasheet: name the sign-off run, e.g. make datasheet RUN=\"signoff run of commit 1234567\"" >&2; exit 1; }
+	PYTHONPATH=. $(VENV_PYTHON) doc/datasheet.py build/signoff/nepta build/signoff/gm_cell "$(RUN)"
 
 clean:
 	rm -rf build
