@@ -181,7 +181,7 @@ def records():
 def write_csv(path, header, columns, rows):
     with open(path, "w", newline="") as stream:
         stream.write(header)
-        writer = csv.DictWriter(stream, fieldnames=columns, extrasaction="ignore")
+        writer = csv.DictWriter(stream, fieldnames=columns, extrasaction="ignore", lineterminator="\n")
         writer.writeheader()
         for row in rows:
             writer.writerow({key: f"{value:.5g}" if isinstance(value, float) else value for key, value in row.items()})
