@@ -157,9 +157,19 @@ def response(circuit, codes, failures, label):
     return rows
 
 
+def source_commit():
+    """The commit that a record runs on, and whether its sources differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], capture_output=True, text=True,
+                             check=True).stdout.strip()
+    return f"{commit}{' with uncommitted changes' if changed else ''}"
+
+
 def records():
     """Calibration, THD and the response to 1 GHz on the model at the run's corner, into the run's folder."""
     run = Run.from_environment()
+    commit = source_commit()
     corner = os.environ.get("SIGNOFF_CORNER", "")
     params, netlist = fitted(run)
     failures = []
@@ -171,7 +181,7 @@ def records():
         response_rows += response(circuit, codes, failures, "transistors")
         if corner == TRANSISTOR_CORNER:
             thd_rows += distortion(circuit, codes, failures, TRANSISTOR_SWINGS_MVPP, {}, "transistors")
-    record = {"corner": corner, "temp": run.temp, "vdd": run.vdd, "params": params, "codes": codes,
+    record = {"corner": corner, "commit": commit, "temp": run.temp, "vdd": run.vdd, "params": params, "codes": codes,
               "calibration": rows, "thd": thd_rows, "response": response_rows, "failures": failures}
     (run.folder / RECORD_FILE).write_text(json.dumps(record))
     print(f"failed_cases = {len(failures)}")
@@ -196,11 +206,8 @@ def collect(folder, command, corners):
         entry = json.loads(path.read_text())
         found[entry["corner"]] = entry
     corners = [name.strip() for name in corners.split(",")]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                            check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], capture_output=True, text=True,
-                             check=True).stdout.strip()
-    lines = [f"# command: {command}", f"# commit: {commit}{' with uncommitted changes' if changed else ''}",
+    commits = sorted({entry["commit"] for entry in found.values()})
+    lines = [f"# command: {command}", f"# commit: {', '.join(commits) or 'none, no corner left a record'}",
              "# netlist: gm_cell as the Verilog-A model (model/gm_cell.va) fitted at each corner on the extracted "
              "cell; bias_dac and trim_dec from schematics"]
     for corner in corners:
@@ -208,7 +215,8 @@ def collect(folder, command, corners):
         if entry is None:
             lines.append(f"# {corner}: failed, the run left no record (see {folder / 'spec' / 'model_records'})")
         else:
-            lines.append(f"# {corner}: {entry['temp']:g} C, {entry['vdd']:g} V, trimmed codes {entry['codes']}, "
+            codes = " and ".join(f"{code} ({band})" for band, code in entry["codes"].items()) or "none"
+            lines.append(f"# {corner}: {entry['temp']:g} C, {entry['vdd']:g} V, trimmed codes {codes}, "
                          f"{len(entry['failures'])} failed cases")
             lines += [f"# {corner} failed: {json.dumps(failure)}" for failure in entry["failures"]]
     header = "\n".join(lines) + "\n"
