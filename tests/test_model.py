@@ -246,9 +246,8 @@ def osdi(tmp_path, monkeypatch):
 def test_compiled_model_gives_its_fitted_gm_and_lag(osdi, band):
     params = cells.PARAMS
     high = band == "hi"
-    frequency = 20e6
     deck = CELL.format(card=model.model_card(params), ib=params["ib_ref"], rng=1.8 * high, rng_b=1.8 * (not high),
-                       f=frequency)
+                       f=20e6)
     ngspice.run(deck, osdi, "cell", timeout_s=60)
     plot = raw.read_plot(osdi / "cell.raw")
     y = np.asarray(plot["y"])
@@ -259,3 +258,31 @@ def test_compiled_model_gives_its_fitted_gm_and_lag(osdi, band):
         lag = 2 * np.arctan(2 * np.pi * freq * tau / 2)
         assert -y[index] == pytest.approx(expected * np.exp(-1j * lag) / (1 + (2 * np.pi * freq * tau / 2) ** 2),
                                           rel=1e-6)
+
+
+LOOSE = """* one model cell, outputs free
+{card}
+vsup vdd 0 1.8
+iib vdd ib {ib}
+vcm vcm 0 0.95
+vrng rng 0 1.8
+vrngb rng_b 0 0
+vip inp 0 0.9
+vin inn 0 0.9
+cop outp 0 1p
+con outn 0 1p
+ncell inp inn outp outn dp dn vcm cm cm ib rng rng_b vdd 0 gm_cell_fit
+.control
+set num_threads=1
+op
+print v(outp) v(outn)
+.endc
+.end
+"""
+
+
+def test_compiled_model_holds_its_outputs_at_vcm(osdi):
+    deck = LOOSE.format(card=model.model_card(cells.PARAMS), ib=1.5 * cells.PARAMS["ib_ref"])
+    found = ngspice.values(ngspice.run(deck, osdi, "loose", timeout_s=60))
+    assert found["v(outp)"] == pytest.approx(0.95, abs=1e-3)
+    assert found["v(outn)"] == pytest.approx(0.95, abs=1e-3)
