@@ -206,8 +206,12 @@ def collect(folder, command, corners):
         entry = json.loads(path.read_text())
         found[entry["corner"]] = entry
     corners = [name.strip() for name in corners.split(",")]
-    commits = sorted({entry["commit"] for entry in found.values()})
-    lines = [f"# command: {command}", f"# commit: {', '.join(commits) or 'none, no corner left a record'}",
+    commits = {}
+    for corner in corners:
+        if corner in found:
+            commits.setdefault(found[corner]["commit"], []).append(corner)
+    runs = ", ".join(f"{commit} ({', '.join(names)})" for commit, names in commits.items())
+    lines = [f"# command: {command}", f"# commit: {runs or 'none, no corner left a record'}",
              "# netlist: gm_cell as the Verilog-A model (model/gm_cell.va) fitted at each corner on the extracted "
              "cell; bias_dac and trim_dec from schematics"]
     for corner in corners:
