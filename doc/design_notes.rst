@@ -382,3 +382,26 @@ thd_200 was -38.1 dBc at ss on the schematic with W = 9 um and is -35.6 with W =
 of W = 7.5 um gives -43.7 dBc at ss, but the power bench then reads 3.85 mW at tt, and W = 6 um
 loses the trim at ss as well. Within the 3 mW limit this pair cannot reach -40 dBc at 200 mVpp
 (``doc/records/thd_200_attempts.txt``).
+
+Model biquad transient stalled
+------------------------------
+
+The first model wrote each capacitance as ``c * ddt(V)``, with c following the range and bias
+pins. One cell and every AC run were fine, but the transient of the model biquad with the decoder
+took picosecond steps from t = 0 and stopped with "Timestep too small". Each capacitance is now a
+charge, ``ddt(c * V)``, and the transient takes 59 points for 200 ns, as the transistors do, with
+the AC fit unchanged. The stall had also run into the session's 600 s time-out, after which every
+later case of ``make model_records`` failed and the run ended without a record. Each case,
+including the response sweep, now records its own failure, and the run goes on.
+
+Model response beyond 150 MHz
+-----------------------------
+
+Above about 100 MHz each integrating capacitor's series resistor takes over, and each integrator
+flattens at gm R, so the extracted low range holds near -60 dB from 250 to 500 MHz (-59.7 dB at
+250 MHz and -61.2 dB at 500 MHz, tt, ``doc/model_response.csv``). The cascoded mirror has a complex
+pole pair and keeps about 70% of its gain out to 500 MHz. The model's mirror is two real poles
+fitted up to 40 MHz, near 450 MHz, which take about 3 dB from each cell in the path, so the model
+keeps falling (-79.9 dB at 500 MHz). With its mirror poles removed, a scratch run of the model at tt
+flattened near -57 to -61 dB between 250 and 400 MHz. The model is meant for the passband and the
+decade above it, not beyond about 150 MHz.
