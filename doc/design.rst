@@ -182,6 +182,19 @@ and loads the outputs with the sampler in track. The command benches share their
 (``nepta/bench.py``), and they set the trim pins by altering their sources, so a search keeps its
 mismatch sample and never reloads the circuit.
 
+Model
+-----
+
+``model/gm_cell.va`` describes gm_cell by its equations: gm_eq in each range with the pair's
+tanh compression, the mirror diodes as real nodes (so G1 and G4 can share them), the mirror's lag
+as two equal poles, the output conductance and capacitance of each range, and the common-mode
+loop through cmfb and cmc. Every bias-dependent quantity follows a law in the bias current, so
+the model can be trimmed. The model bench (``nepta/model.py``) fits it to one extracted cell and
+the DAC at the run's corner and compares the two biquads' cutoffs at codes 0, 8 and 15. ``make
+model_records`` runs the records that are too long for CI on the model, and the datasheet plots
+them. The model follows the transistors in the passband and the decade above it, and falls away
+from them beyond about 150 MHz (design notes, model response beyond 150 MHz).
+
 Decoder flow
 ------------
 

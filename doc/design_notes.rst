@@ -375,8 +375,11 @@ For cutoff_top (29.4 MHz extracted with W = 9 um), 36 tail units and lead resist
 gained 4 to 5% on the schematic but cost 3.3 and 4.5 degrees of the CMFB margin at ss and -40 C,
 which had 1.8 degrees to spare as extracted. The pair at W = 10.5 um gives 32.1 MHz as extracted,
 0.6 degrees more CMFB margin and 2.46 mW, and the fast part still trims at code 1 in the high
-range. It costs about 2 dB of THD (thd_ff_cold -43.4 dBc, still met) and was kept
-(``doc/records/cutoff_top_attempts.txt``).
+range. It costs THD, and was kept (``doc/records/cutoff_top_attempts.txt``). In the CI runs of
+d0eff14 (W = 9 um) and 8d1a672 (W = 10.5 um), both extracted, thd_ff_cold went from -45.5 to -43.4
+dBc and the worst mismatch sample of the thd row at tt from -48.9 to -44.1 dBc, both still met,
+while cmfb_pm rose from 51.8 to 52.4 degrees, the noise fell from 237 to 228 uVrms and the power
+from 2.69 to 2.46 mW.
 
 thd_200 was -38.1 dBc at ss on the schematic with W = 9 um and is -35.6 with W = 10.5 um. A pair
 of W = 7.5 um gives -43.7 dBc at ss, but the power bench then reads 3.85 mW at tt, and W = 6 um
