@@ -8,6 +8,7 @@ The tables go to doc/datasheet_tables.rst and the plots to doc/datasheet/.
 import csv
 import json
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -17,6 +18,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import NullFormatter, ScalarFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -36,9 +38,9 @@ class DatasheetError(Exception):
 
 # characteristics: label, rows, condition, source
 CHARACTERISTICS = [
-    ("Cutoff error after trim, low range", ["cutoff_lo", "cutoff_lo_corners"],
+    ("Cutoff error after trim, low range", ["cutoff_typ_lo", "cutoff_lo", "cutoff_lo_corners"],
      "against 5 MHz, 27 C, 1.62 to 1.98 V, every process corner and 10 mismatch samples", "extracted"),
-    ("Cutoff error after trim, high range", ["cutoff_hi", "cutoff_hi_corners"],
+    ("Cutoff error after trim, high range", ["cutoff_typ_hi", "cutoff_hi", "cutoff_hi_corners"],
      "against 20 MHz, same conditions", "extracted"),
     ("Cutoff error, code held, low range", ["cutoff_temp_lo"], "trimmed at 27 C, measured at -40 and 125 C",
      "extracted"),
@@ -64,8 +66,8 @@ CHARACTERISTICS = [
     ("Bias DAC ratio at code 0", ["dac_ratio_lo"], "ib over iref, 10 samples", "schematic"),
     ("Bias DAC ratio at code 15", ["dac_ratio_hi"], "ib over iref, 10 samples", "schematic"),
     ("Bias DAC output match", ["dac_match"], "ib1 to ib4 over the codes, 10 samples", "schematic"),
-    ("Model cutoff against the transistors, low range", ["model_lo"], "codes 0, trimmed, 15", "model, extracted"),
-    ("Model cutoff against the transistors, high range", ["model_hi"], "codes 0, trimmed, 15", "model, extracted"),
+    ("Model cutoff against the transistors, low range", ["model_lo"], "codes 0, 8 and 15", "model, extracted"),
+    ("Model cutoff against the transistors, high range", ["model_hi"], "codes 0, 8 and 15", "model, extracted"),
     ("Decoder routing and antenna violations", ["flow_violations"], "routed on sky130hd", "routed layout"),
     ("Decoder slack, slow corner", ["flow_slack_slow"], "5% derate", "routed layout"),
     ("Decoder slack, fast corner", ["flow_slack_fast"], "5% derate", "routed layout"),
@@ -90,15 +92,22 @@ def read_values(run):
     return found
 
 
+def typical_conditions(where):
+    """(at tt, 27 C and 1.8 V, a sample number or None) for a values.csv 'where'."""
+    words = where.split()
+    found = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    sample = int(words[words.index("sample") + 1]) if "sample" in words else None
+    nominal = (words[0] == "tt" and float(found.get("temp", 27)) == 27 and float(found.get("vdd", 1.8)) == 1.8)
+    return nominal, sample
+
+
 def typical(entries):
     """The typical figure: tt at 27 C and 1.8 V, else the mean of tt's samples there."""
-    nominal = [value for where, value, _ in entries if where in ("tt", "tt temp=27", "tt temp=27 vdd=1.8")]
+    nominal = [value for where, value, _ in entries if typical_conditions(where) == (True, None)]
     if nominal:
         return nominal[0], ""
     samples = [value for where, value, _ in entries
-               if where.startswith("tt") and "sample" in where and "temp=27" in where and "vdd=1.8 " in where + " "]
-    samples = samples or [value for where, value, _ in entries if where.startswith("tt ") and "sample" in where
-                          and "temp=" not in where]
+               if typical_conditions(where)[0] and typical_conditions(where)[1] is not None]
     if samples:
         return mean(samples), " (mean of samples)"
     return None, ""
@@ -250,6 +259,13 @@ def response_plot(run, label):
     plt.close(figure)
 
 
+def plain_log_axis(axis, ticks):
+    """Log axis labelled with plain numbers at these ticks."""
+    axis.set_major_formatter(ScalarFormatter())
+    axis.set_minor_formatter(NullFormatter())
+    axis.set_ticks(ticks)
+
+
 def record(name):
     """A committed model record: its comment lines and its rows."""
     path = DOC / name
@@ -286,7 +302,7 @@ def transistor_cutoffs(run):
 def cutoff_code_plot(run, label):
     comments, rows = record("model_calibration.csv")
     points = transistor_cutoffs(run)
-    figure, axes = plt.subplots(figsize=(6.4, 4))
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
     for corner, colour in CORNER_COLOURS.items():
         for band, style in (("lo", "-"), ("hi", "--")):
             chosen = sorted((int(row["code"]), float(row["fc_mhz"]), row["picked"] == "1") for row in rows
@@ -304,12 +320,14 @@ def cutoff_code_plot(run, label):
                 axes.plot(*zip(*measured), "x", color=colour)
     for target in (5, 20):
         axes.axhline(target, color="grey", linewidth=0.6)
+    plain_log_axis(axes.yaxis, [3, 4, 5, 6, 8, 10, 15, 20, 30, 40])
     axes.set_xlabel("trim code")
     axes.set_ylabel("cutoff (MHz)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
-    axes.set_title("Cutoff against code: lines model, x transistors (extracted), o trimmed code\n"
-                   f"{record_source(comments)}; transistors from the model bench, {label}", fontsize=8)
+    axes.set_title("Cutoff against code at tt 27 C 1.8 V, ss -40 C 1.62 V, ff 125 C 1.98 V\n"
+                   "lines: model, o: its trimmed code, " + record_source(comments) + "\n"
+                   f"x: transistors, extracted gm_cell, model bench, {label}", fontsize=8)
     figure.tight_layout()
     figure.savefig(PLOTS / "cutoff_code.png", dpi=100)
     plt.close(figure)
@@ -317,7 +335,7 @@ def cutoff_code_plot(run, label):
 
 def thd_plot(label):
     comments, rows = record("model_thd.csv")
-    figure, axes = plt.subplots(figsize=(6.4, 4))
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
     for corner, colour in CORNER_COLOURS.items():
         for band, style in (("lo", "-"), ("hi", "--")):
             for circuit, marker in (("model", ""), ("transistors", "x")):
@@ -332,7 +350,8 @@ def thd_plot(label):
     axes.set_ylabel("THD (dBc)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
-    axes.set_title("THD against amplitude, 1 MHz (low range) and 4 MHz (high range), trimmed codes\n"
+    axes.set_title("THD against amplitude, 1 MHz (low range), 4 MHz (high range), trimmed codes,\n"
+                   "tt 27 C 1.8 V, ss -40 C 1.62 V, ff 125 C 1.98 V; x: extracted gm_cell\n"
                    f"{record_source(comments)}", fontsize=8)
     figure.tight_layout()
     figure.savefig(PLOTS / "thd_amplitude.png", dpi=100)
@@ -348,7 +367,7 @@ def stopband_plot(label):
                             if row["corner"] == "tt" and row["range"] == band and row["circuit"] == circuit)
             if chosen:
                 axes.semilogx([1e6 * f for f, _ in chosen], [g for _, g in chosen], style, color=colour,
-                              label=f"{band}, {circuit}")
+                              label=f"{band}, {'extracted gm_cell' if circuit == 'transistors' else 'model'}")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
     axes.grid(True, which="both", alpha=0.3)
@@ -377,6 +396,7 @@ def noise_plot(run, label):
         shown += 1
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
+    plain_log_axis(axes.yaxis, [30, 40, 60, 100, 200, 300, 600])
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     axes.set_title(f"Input-referred noise, high range, trimmed code\nextracted gm_cell, noise bench, {label}",
@@ -396,9 +416,14 @@ def layout_plot(label):
     figure, axes = plt.subplots(figsize=(8, 8 * height / width + 0.6))
     axes.imshow(image)
     axes.set_axis_off()
-    axes.set_title(f"gm_cell layout (layout/gm_cell.tcl, drawn with the kit's generators), {label}", fontsize=9)
+    commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", str(picture)], capture_output=True, text=True,
+                            cwd=ROOT).stdout.strip()
+    if not commit:
+        raise DatasheetError(f"{picture} is not committed")
+    axes.set_title("gm_cell layout, drawn by layout/gm_cell.tcl with the kit's generators,\n"
+                   f"rendered by make layout_png at commit {commit}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(PLOTS / "gm_cell_layout.png", dpi=100)
+    figure.savefig(PLOTS / "gm_cell_layout.png", dpi=60)
     plt.close(figure)
 
 
@@ -447,7 +472,8 @@ def stopband_table():
                 continue
             band_gain = max(g for f, g in chosen if 250 <= f <= 500)
             top = max(chosen)[1]
-            table += [f"   * - {band}", f"     - {circuit}", f"     - {band_gain:.1f}", f"     - {top:.1f}"]
+            name = "extracted gm_cell" if circuit == "transistors" else "model"
+            table += [f"   * - {band}", f"     - {name}", f"     - {band_gain:.1f}", f"     - {top:.1f}"]
     return "\n".join(table) + f"\n\nSource: ``doc/model_response.csv`` ({record_source(comments)}), tt."
 
 
