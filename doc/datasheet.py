@@ -343,8 +343,9 @@ def thd_plot(label):
                                 if row["corner"] == corner and row["range"] == band and row["circuit"] == circuit
                                 and row["thd_dbc"] and float(row["tone_mhz"]) == (1.0 if band == "lo" else 4.0))
                 if chosen:
+                    name = "extracted" if circuit == "transistors" else circuit
                     axes.plot(*zip(*chosen), (style if circuit == "model" else "") + marker, color=colour,
-                              label=f"{corner}, {band}, {circuit}")
+                              label=f"{corner}, {band}, {name}")
     axes.axhline(-40, color="grey", linewidth=0.6)
     axes.set_xlabel("differential input (mVpp)")
     axes.set_ylabel("THD (dBc)")

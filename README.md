@@ -96,8 +96,11 @@ from 9 to 10.5 um met the stretch row cutoff_top and gave the CMFB loop, the noi
 the DC gain more margin, at the cost of THD (thd from -48.9 to -44.1 dBc, design notes, stretch
 rows).
 
-That CI run took 35 minutes of wall time and 181 CPU-minutes on 8 cores, while the model records
-ran two simulations alongside for part of it.
+The CI run of 553da44 on a clean clone gave the same figures and verdicts, and took 28.6 minutes of
+wall time and 183 CPU-minutes on 8 cores with nothing else running: 23.2 minutes in the filter's
+rows and 3 in its planted faults. The three function runs (about 10 minutes each) start after the
+cutoff, DC-gain and THD runs and end last, and the project's longest rows start right after
+them.
 
 ## Use
 
@@ -127,8 +130,8 @@ Three records are too long for CI and run as make targets, with their results co
 
 The project needs these tools, which the machine's image carries: ngspice, xschem, Magic, Netgen,
 KLayout, Yosys, Icarus Verilog, OpenVAF, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
-GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Python packages are pinned in `requirements.txt`, and make installs them into
-`.venv`.
+GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Python packages
+are pinned in `requirements.txt`, and make installs them into `.venv`.
 
 ## Sign-off
 
