@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from nepta import netlist, ngspice, raw, trim
-from nepta.session import Session
+from nepta.session import Session, SessionHolder
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGETS = {"lo": 5e6, "hi": 20e6}
@@ -136,7 +136,7 @@ def supply_commands(session, old, new):
     return "\n".join(lines)
 
 
-class Filter:
+class Filter(SessionHolder):
     """An ngspice session on the whole IP with an AC source, for trims and sweeps."""
 
     def __init__(self, header, netlist, folder, name, vdd, sources=AC_SOURCES):
@@ -200,15 +200,6 @@ class Filter:
             return trim.ac_points(target), response
 
         return trim.search(response_at, target)
-
-    def close(self):
-        self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.close()
 
 
 def trimmed(run, name, bands=("lo", "hi"), sources=AC_SOURCES):

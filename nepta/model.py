@@ -10,7 +10,7 @@ from scipy.optimize import least_squares
 
 from nepta import ngspice, raw
 from nepta.bench import ROOT, SOLVER, TARGETS
-from nepta.session import Session
+from nepta.session import Session, SessionHolder
 
 MODULE = "gm_cell_va"
 SOURCE = ROOT / "model" / "gm_cell.va"
@@ -119,7 +119,7 @@ def drive_commands(drive):
     return "\n".join(lines)
 
 
-class Cell:
+class Cell(SessionHolder):
     """An ngspice session on one cell and the DAC, for the measurements that the fit needs."""
 
     def __init__(self, header, netlist, folder, vdd, name="cell"):
@@ -128,15 +128,6 @@ class Cell:
         self.name = name
         self.count = 0
         self.session = Session(cell_deck(header, netlist), folder, name)
-
-    def close(self):
-        self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.close()
 
     def set(self, code, band):
         self.session.command(code_commands(self.vdd, code, band))

@@ -86,3 +86,16 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
+
+
+class SessionHolder:
+    """A measurement object that owns a session in self.session and closes it with itself."""
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
