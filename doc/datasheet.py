@@ -248,14 +248,20 @@ def response_plot(run, label):
             axes.semilogx(freq, gain, style, color=colour, label=f"{band}, {corner}, code {code}")
     axes.axhline(-3, color="grey", linewidth=0.6)
     axes.set_ylim(-40, 3)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
+    finish(figure, axes, "response.png", "frequency (Hz)", "gain (dB)",
+           "Trimmed response at 27 C, 1.8 V, trimmed there\n"
+           f"extracted gm_cell, cutoff bench, {label}")
+
+
+def finish(figure, axes, name, xlabel, ylabel, title, dpi=100):
+    """Labels, grid, legend and title, then the PNG in doc/datasheet/."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
-    axes.set_title("Trimmed response at 27 C, 1.8 V, trimmed there\n"
-                   f"extracted gm_cell, cutoff bench, {label}", fontsize=9)
+    axes.set_title(title, fontsize=8)
     figure.tight_layout()
-    figure.savefig(PLOTS / "response.png", dpi=100)
+    figure.savefig(PLOTS / name, dpi=dpi)
     plt.close(figure)
 
 
@@ -321,19 +327,13 @@ def cutoff_code_plot(run, label):
     for target in (5, 20):
         axes.axhline(target, color="grey", linewidth=0.6)
     plain_log_axis(axes.yaxis, [3, 4, 5, 6, 8, 10, 15, 20, 30, 40])
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("cutoff (MHz)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    axes.set_title("Cutoff against code at tt 27 C 1.8 V, ss -40 C 1.62 V, ff 125 C 1.98 V\n"
-                   "lines: model, o: its trimmed code, " + record_source(comments) + "\n"
-                   f"x: transistors, extracted gm_cell, model bench, {label}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(PLOTS / "cutoff_code.png", dpi=100)
-    plt.close(figure)
+    finish(figure, axes, "cutoff_code.png", "trim code", "cutoff (MHz)",
+           "Cutoff against code at tt 27 C 1.8 V, ss -40 C 1.62 V, ff 125 C 1.98 V\n"
+           "lines: model, o: its trimmed code, " + record_source(comments) + "\n"
+           f"x: transistors, extracted gm_cell, model bench, {label}")
 
 
-def thd_plot(label):
+def thd_plot():
     comments, rows = record("model_thd.csv")
     figure, axes = plt.subplots(figsize=(6.4, 4.4))
     for corner, colour in CORNER_COLOURS.items():
@@ -347,19 +347,13 @@ def thd_plot(label):
                     axes.plot(*zip(*chosen), (style if circuit == "model" else "") + marker, color=colour,
                               label=f"{corner}, {band}, {name}")
     axes.axhline(-40, color="grey", linewidth=0.6)
-    axes.set_xlabel("differential input (mVpp)")
-    axes.set_ylabel("THD (dBc)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    axes.set_title("THD against amplitude, 1 MHz (low range), 4 MHz (high range), trimmed codes,\n"
-                   "tt 27 C 1.8 V, ss -40 C 1.62 V, ff 125 C 1.98 V; x: extracted gm_cell\n"
-                   f"{record_source(comments)}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(PLOTS / "thd_amplitude.png", dpi=100)
-    plt.close(figure)
+    finish(figure, axes, "thd_amplitude.png", "differential input (mVpp)", "THD (dBc)",
+           "THD against amplitude, 1 MHz (low range), 4 MHz (high range), trimmed codes,\n"
+           "tt 27 C 1.8 V, ss -40 C 1.62 V, ff 125 C 1.98 V; x: extracted gm_cell\n"
+           f"{record_source(comments)}")
 
 
-def stopband_plot(label):
+def stopband_plot():
     comments, rows = record("model_response.csv")
     figure, axes = plt.subplots(figsize=(6.4, 4))
     for band, colour in (("lo", "tab:blue"), ("hi", "tab:red")):
@@ -369,14 +363,8 @@ def stopband_plot(label):
             if chosen:
                 axes.semilogx([1e6 * f for f, _ in chosen], [g for _, g in chosen], style, color=colour,
                               label=f"{band}, {'extracted gm_cell' if circuit == 'transistors' else 'model'}")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
-    axes.set_title(f"Response to 1 GHz at tt, trimmed codes\n{record_source(comments)}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(PLOTS / "response_1ghz.png", dpi=100)
-    plt.close(figure)
+    finish(figure, axes, "response_1ghz.png", "frequency (Hz)", "gain (dB)",
+           f"Response to 1 GHz at tt, trimmed codes\n{record_source(comments)}")
 
 
 def noise_plot(run, label):
@@ -395,16 +383,9 @@ def noise_plot(run, label):
         axes.loglog(plot.scale.real, 1e9 * plot["inoise_spectrum"].real, style, color=CORNER_COLOURS[corner],
                     label=f"{corner}, {temp} C")
         shown += 1
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (nV/rtHz)")
     plain_log_axis(axes.yaxis, [30, 40, 60, 100, 200, 300, 600])
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    axes.set_title(f"Input-referred noise, high range, trimmed code\nextracted gm_cell, noise bench, {label}",
-                   fontsize=9)
-    figure.tight_layout()
-    figure.savefig(PLOTS / "noise_density.png", dpi=100)
-    plt.close(figure)
+    finish(figure, axes, "noise_density.png", "frequency (Hz)", "input noise (nV/rtHz)",
+           f"Input-referred noise, high range, trimmed code\nextracted gm_cell, noise bench, {label}")
     return shown
 
 
@@ -511,8 +492,8 @@ def main(argv):
     (DOC / "datasheet_tables.rst").write_text("\n".join(tables))
     response_plot(run, label)
     cutoff_code_plot(run, label)
-    thd_plot(label)
-    stopband_plot(label)
+    thd_plot()
+    stopband_plot()
     noise_plot(run, label)
     layout_plot(label)
     print(f"datasheet: tables and plots from {run} ({label})")
