@@ -65,7 +65,7 @@ defined as half the differential output current, with the outputs held at vcm, p
 differential input, which is how the gm_cell bench and the model measure it. Each side's output
 then carries gm_eq times the differential input, so with C1 and C2 taken a side, the G of the
 equations above is 2 gm_eq = M gm1. At code 8 in the low range the gm_cell bench gives gm_eq =
-194 uS at tt (extracted, CI run of d0eff14).
+208 uS at tt (extracted, CI run of 6d5c667).
 
 In the low range three units of each mirror have their gates switched from the diode to vdd, and
 their cascodes are switched off with them, so M = 1 and one tail current serves both ranges. The
@@ -102,7 +102,7 @@ track the hold capacitor's old charge kicks node Y. C2's on-chip part (11.3 pF) 
 times the sampler's, which keeps the kick small. ``make sampler`` runs the whole filter at tt on
 the extracted gm_cell with a sampler of kit devices (an lvt transmission gate and a 4 pF MIM a
 side) clocked at 100 MS/s, 5 ns in hold and 1 ns edges, with a passband tone in each range. The
-record (``doc/sampler_run.csv``) gives a kick of 4.6 mV in the low range and 7.3 mV in the high
+record (``doc/sampler_run.csv``, made by ``make sampler`` at d4b1b3e, extracted) gives a kick of 4.6 mV in the low range and 7.3 mV in the high
 range at the hold-to-track edges, and a settled error at the end of track of 1.7% and 2.6% of the
 tone. The ADC should therefore sample at the end of a track phase of at least 5 ns, at 100 MS/s or
 slower. An output stage that isolates the sampler would remove the error, and it is not part of

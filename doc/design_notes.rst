@@ -343,7 +343,7 @@ netlist in timing-driven placement, and port buffering then put a clkdlybuf4s15_
 every pin (RSZ-0026 to RSZ-0028 in the placement log). The buffers are the drivers that the
 synthesis script sized for the range switches and the DAC legs. The flow now runs with
 ``GPL_TIMING_DRIVEN = 0`` and ``DONT_BUFFER_PORTS = 1``, and the routed netlist has the same 79
-cells as the synthesised one.
+cells as the synthesised one (``make flow`` at 8ac35d8).
 
 Planted faults and the rows that catch them
 -------------------------------------------
@@ -393,7 +393,7 @@ The first model wrote each capacitance as ``c * ddt(V)``, with c following the r
 pins. One cell and every AC run were fine, but the transient of the model biquad with the decoder
 took picosecond steps from t = 0 and stopped with "Timestep too small". Each capacitance is now a
 charge, ``ddt(c * V)``, and the transient takes 59 points for 200 ns, as the transistors do, with
-the AC fit unchanged. The stall had also run into the session's 600 s time-out, after which every
+the AC fit unchanged (one model biquad transient at tt at commit 89a3a68, beside the transistors'). The stall had also run into the session's 600 s time-out, after which every
 later case of ``make model_records`` failed and the run ended without a record. Each case,
 including the response sweep, now records its own failure, and the run goes on.
 
@@ -408,3 +408,29 @@ fitted up to 40 MHz, near 450 MHz, which take about 3 dB from each cell in the p
 keeps falling (-79.9 dB at 500 MHz). With its mirror poles removed, a scratch run of the model at tt
 flattened near -57 to -61 dB between 250 and 400 MHz. The model is meant for the passband and the
 decade above it, not beyond about 150 MHz.
+
+Command benches refused the schematic
+-------------------------------------
+
+With ``signoff sim --schematic``, every command bench stopped before simulating, because the
+reader of the netlist's heading (``nepta/netlist.py``) wanted the line ``* gm_cell`` right above
+``.subckt gm_cell``. On the schematic, signoff puts gm_cell's own subcircuits (ota_cm, cmfb_dda)
+between the two. The reader now passes over whole subcircuits and blank lines there and still fails
+on any other line, with tests for both. The stretch attempts ran on the schematic after this fix.
+
+Noise density from the wrong plot name
+--------------------------------------
+
+The noise bench's first density write named the plot ``noise1``, which the whole-IP session does
+not have, so every noise run failed (``signoff sim signoff/nepta.toml noise --corner tt``). The
+spectrum is the plot just before the totals that the analysis leaves current, so the bench now
+takes ``setplot previous`` and checks the plot's name when it reads the file back.
+
+CI time with the model, the flow and the faults
+-----------------------------------------------
+
+The first CI run with the model bench, the decoder flow and three planted faults took 35 minutes
+(8d1a672, with two other simulations running). Runs start in the order of the rows, and the
+project's start-up rows, the longest after the function bench, were last, so they ran alone at
+the end. The project's rows now start with start-up, headroom and the DAC. The next two CI runs
+on an idle machine took 28.6 and 25.6 minutes (553da44 and 6d5c667).

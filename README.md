@@ -147,7 +147,8 @@ every row, cell and fault that is not met or not built yet is listed with its re
 
 ![gm_cell layout](doc/gm_cell_layout.png)
 
-gm_cell is 168.2 x 68.3 um (11542 um2, the area figure of `signoff run signoff/gm_cell.toml`).
+gm_cell is 168.2 x 68.3 um (11542 um2, the area figure of `signoff run signoff/gm_cell.toml` in the CI
+run of 553da44).
 The bias units stand in one matched row, the input pair and the CMFB's sense pairs are common
 centroid with dummies, and each mirror diode stands among its units.
 
