@@ -1,4 +1,4 @@
-"""Tone gains and rejection of the function bench's windows, and the worse range."""
+"""Tone gains and rejection of the function bench's windows, the worse range, and the small-signal gain at a tone."""
 
 from dataclasses import dataclass
 
@@ -48,6 +48,26 @@ def window_figures(time, stimulus, response, windows):
         figures[band] = {"passband_db": float(gains[window.passband]),
                          "rejection_db": float(gains[window.passband] - gains[window.stopband])}
     return figures
+
+
+def ac_gain_db(freq, stimulus, response, frequency, tolerance=1e-6):
+    """Gain in dB from stimulus to response at the point of an AC sweep at frequency (within tolerance, relative)."""
+    freq = np.asarray(freq, dtype=float)
+    stimulus, response = np.asarray(stimulus), np.asarray(response)
+    if freq.ndim != 1 or stimulus.shape != freq.shape or response.shape != freq.shape:
+        raise MeasureError(f"frequency, stimulus and response differ in shape ({freq.shape}, {stimulus.shape} and {response.shape})")
+    found = np.flatnonzero(np.abs(freq - frequency) <= tolerance * frequency)
+    if found.size == 0:
+        points = ", ".join(f"{point:.4g}" for point in freq) or "none"
+        raise MeasureError(f"no AC point at {frequency:.4g} Hz (points: {points})")
+    point = found[0]
+    if not (np.isfinite(stimulus[point]) and np.isfinite(response[point])):
+        raise MeasureError(f"stimulus or response at {frequency:.4g} Hz is NaN or infinite")
+    if not abs(stimulus[point]) > 0:
+        raise MeasureError(f"no stimulus at {frequency:.4g} Hz")
+    if not abs(response[point]) > 0:
+        raise MeasureError(f"no response at {frequency:.4g} Hz")
+    return float(20 * np.log10(abs(response[point] / stimulus[point])))
 
 
 def worst_over_bands(figures, name):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from nepta.measure import MeasureError
-from nepta.tones import Window, gains_db, window_figures, worst_over_bands
+from nepta.tones import Window, ac_gain_db, gains_db, window_figures, worst_over_bands
 from nepta.worst import WorstError
 
 WINDOWS = {"lo": Window(1e-6, 3e-6, 5e6, 50e6), "hi": Window(3e-6, 4e-6, 9e6, 200e6)}
@@ -78,3 +78,37 @@ def test_window_outside_the_record_fails():
 def test_no_windows_fails():
     with pytest.raises(MeasureError):
         window_figures(*record(HEALTHY_LO, HEALTHY_HI), {})
+
+
+def ac_sweep(gain, points=(4.5e6, 10e6)):
+    """An AC sweep with 1 V differential at its source and the given complex gain at every point."""
+    freq = np.array(points)
+    stimulus = np.ones_like(freq, dtype=complex)
+    return freq, stimulus, gain * stimulus
+
+
+def test_ac_gain_at_a_tone():
+    freq, stimulus, response = ac_sweep(10 ** (-1.5 / 20) * np.exp(-1j * 0.8))
+    assert ac_gain_db(freq, stimulus, response, 4.5e6) == pytest.approx(-1.5, abs=1e-9)
+    # a stimulus other than 1 V divides out
+    assert ac_gain_db(freq, 2 * stimulus, response, 10e6) == pytest.approx(-1.5 - 6.0206, abs=1e-3)
+
+
+def test_ac_gain_without_the_tone_fails():
+    with pytest.raises(MeasureError, match="no AC point"):
+        ac_gain_db(*ac_sweep(1.0, points=(10e6,)), 4.5e6)
+
+
+@pytest.mark.parametrize("garble", ["nan", "silent", "dead", "shape"])
+def test_ac_gain_garbled_fails(garble):
+    freq, stimulus, response = ac_sweep(0.9)
+    if garble == "nan":
+        response[0] = np.nan
+    elif garble == "silent":
+        stimulus[0] = 0
+    elif garble == "dead":
+        response[0] = 0
+    else:
+        response = response[:1]
+    with pytest.raises(MeasureError):
+        ac_gain_db(freq, stimulus, response, 4.5e6)
