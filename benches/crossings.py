@@ -45,7 +45,7 @@ JUDGED = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^()]*?))? \((?P<limit>[^)]*)\
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
 EXTRACTED_LINE = "* gm_cell, extracted by Magic"
 # printed figures without a row that the documents' table shows
-TABLE_EXTRAS = ("cm_offset_lo_mv",)
+TABLE_EXTRAS = ("cm_offset_lo_mv", "cm_offset_hi_mv", "cm_offset_mv")
 COLUMNS = ("process", "passives", "temp", "vdd", "bench", "row", "figure", "value", "unit", "limit", "status", "note",
            "command")
 

@@ -22,6 +22,7 @@ SWITCH_GATES = {"rng", "rng_b"}
 CONDUCTING_A = 0.2e-6
 VCM, STATE_BAND = 0.9, 0.1
 STATE_NODES = ("v(outp)", "v(outn)", "v(xip.xp)", "v(xip.xn)")
+COMMON_NODES = {"x": ("v(xip.xp)", "v(xip.xn)"), "y": ("v(outp)", "v(outn)")}
 LATCHED_MV = -1000
 
 # The pins are set by altering their sources, since an alterparam and reset would reload the whole
@@ -83,11 +84,17 @@ def main():
         lines += case_lines(run.vdd, *case)
     ngspice_run(deck(run.header, run.netlist, lines + [".endc"], "nepta headroom"), run.folder, "headroom", timeout_s=1800)
 
-    cases = {}
+    cases, common = {}, {}
     for code, band, swing in CASES:
         label = f"{swing} mVpp, code {code}, {('low', 'high')[band]} range"
         plot = raw.read_plot(run.folder / f"headroom_{code}_{band}_{swing}.raw")
         levels = {node: float(plot[node].real[0]) for node in STATE_NODES}
+
+        # output common mode of X and Y at the operating point, every code and range
+        for node, (plus, minus) in COMMON_NODES.items():
+            offset = 1e3 * ((levels[plus] + levels[minus]) / 2 - VCM)
+            print(f"cm_{node}_{code}_{('lo', 'hi')[band]}_{swing}_mv = {offset:.2f}")
+            common[f"{node} at {label}"] = abs(offset)
         off = headroom.off_level(levels, VCM, STATE_BAND)
         if off:
             print(f"{label}: latched operating point, {off}")
@@ -98,6 +105,10 @@ def main():
         print(f"margin_{code}_{('lo', 'hi')[band]}_{swing}_mv = {1e3 * margin:.2f}")
         print(f"least margin at {label}: {device} of {len(judged)} conducting devices")
         cases[(label, device)] = 1e3 * margin
+
+    where, value = worst.pick(common, lowest=False)
+    print(f"cm_offset_mv = {value:.2f}")
+    print(f"largest common-mode offset: {where}")
 
     (label, device), value = worst.pick(cases)
     print(f"sat_margin_mv = {value:.2f}")
