@@ -93,8 +93,9 @@ def main():
         # output common mode of X and Y at the operating point, every code and range
         for node, (plus, minus) in COMMON_NODES.items():
             offset = 1e3 * ((levels[plus] + levels[minus]) / 2 - VCM)
-            print(f"cm_{node}_{code}_{('lo', 'hi')[band]}_{swing}_mv = {offset:.2f}")
             common[f"{node} at {label}"] = abs(offset)
+            if swing == CASES[0][2]:
+                print(f"common mode of {node} at code {code}, {('low', 'high')[band]} range: {offset:+.2f} mV from vcm")
         off = headroom.off_level(levels, VCM, STATE_BAND)
         if off:
             print(f"{label}: latched operating point, {off}")
