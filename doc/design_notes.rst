@@ -434,3 +434,57 @@ The first CI run with the model bench, the decoder flow and three planted faults
 project's start-up rows, the longest after the function bench, were last, so they ran alone at
 the end. The project's rows now start with start-up, headroom and the DAC. The next two CI runs
 on an idle machine took 28.6 and 25.6 minutes (553da44 and 6d5c667).
+
+The output stack at 125 C
+-------------------------
+
+We studied one gm_cell at every process corner at -40 and 125 C and 1.62 V, codes 0 and 15
+(``doc/records/headroom_hot_4_stack_study.txt``, script ``doc/records/stack_study.py``). Against
+the committed cell, mirror units twice as wide, cascodes four times as wide at L 0.35, a vcp diode
+at the units' length, bias units of W 20 and a CMFB with split tails brought every output unit,
+cascode, sink and tail to at least 23 mV in saturation at every crossing, and the output common
+mode within 21 mV of vcm at codes 0 and 15. The wide-swing diode cascodes at ff and fs, 125 C still
+cannot saturate. Three findings on the way:
+
+* Cascodes six times wider at L 0.7 doubled the mirror's lag at 20 MHz, since a cascode near weak
+  inversion keeps its gm while its gate area grows. L 0.35 keeps the lag within 1.5 degrees.
+* At code 15 and 125 C the common mode sat 65 to 90 mV above vcm because the CMFB's tails were in
+  triode. The W 3 sense pairs need 0.85 V of Vgs at 2.65 times their nominal current. A W 9 pair
+  on one tail took 9 degrees of the loop's margin, and split tails with 0.69 x 8 um of poly between
+  them gave the headroom of the wide pair at the loop gain of the narrow one.
+* CMFB loads at L 0.7 put 10 to 25 mV on the common mode at every corner, because the copy and the
+  diode sit 0.35 V apart. At L 1 the error is under 5 mV.
+
+The change was drawn (``doc/records/headroom_hot_4_stack.patch``, DRC and LVS clean, 245.6 x 89.3
+um) but not kept. On the extracted cell the thd row's five samples failed in every variant that
+keeps the noise row: -36.7 dBc with the pair at W 10.5 and -39.3 dBc at W 9, where the committed
+cell gives -44.1 dBc. The failing samples sit 33 to 35 mV off at their operating points, against
+14 mV at most for the committed cell's five. Each drawn variant is a new draw of the five samples,
+since the extracted netlist's devices change, and four of the five draws held one such sample, so
+the wider stack most likely spreads the offset further. In a fresh operating point of one of these
+netlists with mismatch left on one device group at a time, the mirror diodes and units gave 11 of
+its 13 mV. A pair of W 8 passes THD (-42.5 dBc) but leaves the OTA's tail 10 mV in triode at ss,
+125 C, code 15, and a W 9 pair takes the noise row to 250.1 uVrms at ff and 125 C. Sinks of twice the area cost the loop 10
+degrees (44.6 at ff and -40 C, extracted).
+
+Offset over mismatch
+--------------------
+
+With mismatch on one device group at a time (every other device given a large ``mult``, which in
+the kit's models scales mismatch alone), the committed cell's output offset at tt, code 7, comes
+from the PMOS mirror diodes and units (9.7 mV rms over ten samples, about 75% of the variance),
+the sinks (3.8 mV), the input pairs (2.6 mV) and the sink resistors (1.4 mV), on the schematic. So
+the sinks cannot give the thd row 6 dB of margin on their own, and every sink size that halves
+their share lost the common-mode loop's margin (46 degrees with 2 kOhm of degeneration, 32 to 45
+degrees with twice or four times the area). The thd bench prints the offset (``offset_mv``, the
+mean of v(outp) - v(outn) over the periods that it analyses) for the datasheet.
+
+Function bench tones
+--------------------
+
+The function bench now reads its windows 0.4 us long (3.5 to 3.9 us and 4.9 to 5.3 us, switch at
+4 us) and stops at 5.31 us, which took its CPU time down by 22 to 30% with every row's figure
+within 0.05 dB. It also prints the AC gain of each passband tone at the same code and point. The
+transient reads up to 0.35 dB below the AC at ss and -40 C in the high range, because the four
+tones together (100 mV peak, differential) compress the gain. At a tenth of their level the two
+agree within 0.003 dB.

@@ -7,8 +7,10 @@ either reading. The first reading gave DR-1 to DR-9, the second DR-10 to DR-13. 
 netlists, benches, design notes, function waveforms and sign-off run, gave DR-14 to DR-20. The
 noise change doubled the capacitors and the current and gave gm_cell a pin of its own, so the
 requirements, the architecture and that change were read once more, without simulating, which
-gave R-1 to R-4. Each row gives the failing case, its severity, the fix or the reason for none,
-and the row, bench or run that covers it.
+gave R-1 to R-4. The plan's change for 125 C, a drawn bias_dac, a third range and a fourth-order
+ladder was read once, which gave DR-21 to DR-25, and a reading of the landed netlists, records and
+a clean-clone CI run gave DR-26 to DR-32. Each row gives the failing case, its severity, the fix or
+the reason for none, and the row, bench or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +183,83 @@ and the row, bench or run that covers it.
      - The datasheet reports the drawn gm_cell and estimates the rest. The architecture's figure
        is a budget, not a row.
      - the datasheet's area section; ``gm_cell.area_um2`` of ``signoff run signoff/gm_cell.toml``
+   * - DR-21
+     - A fourth-order Butterworth loses 0.67 dB at 0.8 fc (0.98 dB with the cutoff 5% low), so a
+       passband row to 0.8 fc within 0.5 dB cannot pass.
+     - medium
+     - The ladder's passband row ends at 0.7 fc (0.24 dB ideal, 0.36 dB at -5%).
+     - not built yet: the ladder's configuration will hold it
+   * - DR-22
+     - At 1.62 V the output side has 0.62 V for a unit and its cascode with the common mode 20 mV
+       high and a 30 mV margin, and widening the units 1.84 times for all of it breaks the lag
+       budget. The cold end is thin too (CMFB tail +12 mV at ss, -40 C).
+     - high
+     - Studied on one cell at every crossing: cascodes four times wider at L 0.35, units twice as
+       wide, a vcp diode at the units' length, wider bias units and split CMFB tails fit every
+       output device at 1.62 V, hot and cold, but the change lost the thd row's samples and was
+       not kept (design notes, the output stack at 125 C).
+     - ``doc/records/headroom_hot_4_stack_study.txt``; crossings headroom cases (pending)
+   * - DR-23
+     - With range codes 01 and 10 for 10 and 20 MHz, a live switch passes through the 5 MHz code.
+     - high
+     - Gray-coded range pins, with skewed pins in the logic and function benches.
+     - not built yet: the third range
+   * - DR-24
+     - Ten cells at the biquad's current give 6 to 8 mW for the ladder.
+     - medium
+     - Capacitors from the trimmed G less each node's own load, the power row at 7.5 mW.
+     - not built yet: the ladder's configuration
+   * - DR-25
+     - The planned rows, range and ladder would take CI to about 400 CPU-minutes.
+     - high
+     - A CPU budget a configuration, the function bench made cheaper first, mended start-up
+       crossings on the start-up deck, the ladder's rows mostly AC.
+     - the function bench's windows (22 to 30% less CPU a run); the README's cost table
+   * - DR-26
+     - The function bench at ff reads +15.8 and -15.1 mV of common mode, and the crossings 21 to
+       34 mV at 125 C, code 9 (100 to 123 mV at code 15).
+     - high
+     - Cause found: the CMFB's tails leave saturation at code 15 and 125 C, and the diode cascodes
+       are in triode at ff. The study's stack holds the common mode within 21 mV, but was not kept.
+     - the headroom bench's common-mode figures (``cm_offset_mv``) in ``make crossings``; pending
+   * - DR-27
+     - At ss, 125 C, 1.62 V the passband tone reads -4.56 dB where the AC response gives about
+       -3.5 dB.
+     - medium
+     - The function bench prints the AC gain of each passband tone at the same code and point and
+       the difference. On today's netlists the two agree within 0.35 dB (tone compression).
+     - function bench figures ``passband_lo_diff_db`` and ``passband_hi_diff_db``
+   * - DR-28
+     - The headroom row is out of reach because of the diode cascodes at ff, but the output
+       cascodes that fail at every 125 C crossing could be mended.
+     - high
+     - The study shows the output cascodes and units saturated at every crossing with a wider
+       cascode at L 0.35 and a vcp that tracks, and the diode cascodes at ff and fs the one device
+       class left, which is now the fourth record of the row.
+     - row headroom (out of reach, four records); ``doc/records/headroom_hot_4_stack_study.txt``
+   * - DR-29
+     - The wider input pair met a stretch row at the cost of 4.8 dB of THD.
+     - medium
+     - THD margin comes first: a pair of W 9 gains 2 dB and W 8 gains 5 dB on the study's stack,
+       but W 9 fails the noise row and W 8 the tail's headroom at 125 C. The committed W 10.5 stays.
+     - rows thd, thd_corners, noise; design notes (output stack at 125 C)
+   * - DR-30
+     - The crossings ran once, with the older pair, and no case is held by CI.
+     - high
+     - ``make crossings`` ran again with the committed pair. No failing case is mended on the
+       committed netlists, so none became a row.
+     - ``doc/crossings.csv``; signoff/pending
+   * - DR-31
+     - The filter's benches take 121 CPU-minutes and the function runs set the critical path.
+     - high
+     - The function bench's windows and run are shorter (22 to 30% less CPU a run), before any row
+       is added.
+     - the README's cost table
+   * - DR-32
+     - THD over mismatch is HD2 from the output offset (sigma about 10 mV), and the worst of 20
+       samples reaches -41.1 dBc.
+     - high
+     - The thd bench prints the offset. Three quarters of its variance is the PMOS mirror, so the
+       sinks alone cannot give 6 dB, and each sink size that halves their share cost the loop 10 to
+       25 degrees of margin (design notes, offset over mismatch). Not fixed.
+     - rows thd, thd_corners; figure ``thd.offset_mv``
