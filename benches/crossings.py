@@ -209,6 +209,19 @@ def run_case(config, case, corner):
                      note=f"{type(error).__name__}: {error}")]
 
 
+def judge_again(case, corner):
+    """The CSV rows of a case from its earlier run's saved output, with today's row definitions."""
+    folder = ROOT / case.folder
+    log = folder / "sim.log"
+    if not log.is_file():
+        raise CrossingError(f"{log} is missing: run the case first")
+    passives = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap") if key in corner) or "typical"
+    where = dict(process=corner["process"], passives=passives, temp=f"{case.temp:g}", vdd=f"{case.vdd:g}",
+                 bench=case.bench, command=" ".join(command(folder.parent.parent / "crossings.toml", case)))
+    done = subprocess.CompletedProcess([], 0, stdout=log.read_text(), stderr="")
+    return [dict(where, **row) for row in case_rows(case, done, folder)]
+
+
 def case_rows(case, done, folder):
     """The CSV rows of one finished signoff sim run, without the case's own columns."""
     rows, figures = parse_output(done.stdout, case.bench)
@@ -280,11 +293,14 @@ def commit():
     return f"{head or 'unknown'}" + (f" with local changes in {', '.join(changed)}" if changed else "")
 
 
-def write_csv(path, rows, argv):
+def write_csv(path, rows, argv, judged_again=False):
     with open(path, "w", newline="") as stream:
         under_make = "make crossings, which runs " if os.environ.get("MAKELEVEL") else ""
         stream.write(f"# command: {under_make}{' '.join(['benches/crossings.py', *argv])}\n")
         stream.write(f"# commit: {commit()}\n")
+        if judged_again:
+            stream.write("# the simulations are those of the previous run in build/crossings, judged again with this "
+                         "commit's rows\n")
         stream.write("# gm_cell as extracted by Magic in every bench, bias_dac and trim_dec from their schematics; "
                      "each row's worst over its run, as signoff sim printed it\n")
         writer = csv.DictWriter(stream, COLUMNS)
@@ -300,6 +316,8 @@ def main(argv=None):
     parser.add_argument("--rst", default="build/crossings/crossings.rst")
     parser.add_argument("--bench", action="append", default=[], help="only this bench, default all")
     parser.add_argument("--table", metavar="CSV", help="only write the table of an earlier run's CSV to --rst")
+    parser.add_argument("--judge-again", action="store_true",
+                        help="judge the earlier runs in build/crossings again with today's rows, without simulating")
     parser.add_argument("crossings", nargs="*", help="CORNER:TEMP:VDD, default every crossing")
     args = parser.parse_args(argv)
 
@@ -319,12 +337,19 @@ def main(argv=None):
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
-    order = sorted(cases, key=lambda case: COST_ORDER.index(case.bench))
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = dict(zip(order, pool.map(lambda case: run_case(config, case, known[case.corner]), order)))
-    rows = [row for case in cases for row in results[case]]
+    if args.judge_again:
+        try:
+            rows = [row for case in cases for row in judge_again(case, known[case.corner])]
+        except CrossingError as error:
+            print(f"crossings: {error}", file=sys.stderr)
+            return 1
+    else:
+        order = sorted(cases, key=lambda case: COST_ORDER.index(case.bench))
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            results = dict(zip(order, pool.map(lambda case: run_case(config, case, known[case.corner]), order)))
+        rows = [row for case in cases for row in results[case]]
 
-    write_csv(ROOT / args.csv, rows, argv)
+    write_csv(ROOT / args.csv, rows, argv, judged_again=args.judge_again)
     (ROOT / args.rst).write_text(rst_table(rows))
     counted = [row for row in rows if row["status"] not in ("not applicable", "printed")]
     failed = [row for row in counted if row["status"] != "met"]

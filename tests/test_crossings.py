@@ -74,3 +74,28 @@ def test_table_shows_one_figure_once_and_each_failure():
     assert crossings.case_summary(rows[:2]) == ("rejection_db 37.02 dB", "met")
     table = crossings.rst_table(rows)
     assert table.count('\n   "ss (res high, cap high)",125 C,1.62 V,function,') == 1
+
+
+def test_judging_again_needs_the_earlier_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    case = crossings.Case("ss", -40, 1.62, "function")
+    corner = {"name": "ss", "process": "ss", "res": "high", "cap": "high"}
+    with pytest.raises(crossings.CrossingError, match="sim.log"):
+        crossings.judge_again(case, corner)
+
+
+def test_judging_again_reads_the_saved_output(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "extracted", lambda folder: True)
+    monkeypatch.setattr(crossings, "spec_rows", lambda: {
+        "function": {"figure": "function.rejection_db"}, "startup": {"figure": "function.startup_us"},
+        "headroom": {"figure": "headroom.sat_margin_mv", "at": {"temp": [125]}},
+        "mirror_ratio": {"figure": "gm_cell.mirror_ratio"}})
+    case = crossings.Case("ss", -40, 1.62, "function")
+    folder = tmp_path / case.folder
+    folder.mkdir(parents=True)
+    (folder / "sim.log").write_text(OUTPUT)
+    rows = crossings.judge_again(case, {"name": "ss", "process": "ss", "res": "high", "cap": "high"})
+    assert [row["status"] for row in rows[:4]] == ["met", "not applicable", "met", "not measured"]
+    assert rows[0]["passives"] == "res high, cap high" and rows[0]["temp"] == "-40"
+    assert "--corner ss" in rows[0]["command"]
