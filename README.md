@@ -37,7 +37,7 @@ pairs. The design itself is described in [doc/design.rst](doc/design.rst).
 
 Every figure below is from the extracted layout: gm_cell as Magic extracts it, four times in the
 biquad, with bias_dac and the decoder from their schematics (signoff's table says "on the
-schematic" for that reason). The figures come from the CI run of commit 8d1a672 on a clean clone
+schematic" for that reason). The figures come from the CI run of commit 140329f on a clean clone
 (`.ci/run`, which runs `signoff run signoff/nepta.toml` and `signoff run signoff/gm_cell.toml`),
 read from its `build/signoff/nepta/spec/table.md` and `report.json`. The margin is the distance of
 the worst figure from its limit. The cutoff rows are after the production trim at 27 C and 1.8 V,
@@ -67,7 +67,7 @@ run as minimum, typical and maximum, with the model's records and the plots.
 | power | at most 3 | 2.461 | mW | tt | 0.539 | met |
 | cutoff_top | at least 30 | 32.10 | MHz | tt | 2.10 | met (stretch) |
 | function_tt, function | at least 30 | 35.47 | dB | ff | 5.47 | met |
-| function_passband | at least -3.5 | -2.02 | dB | ss | 1.48 | met |
+| function_passband | at least -3.5 | -2.04 | dB | ss | 1.46 | met |
 | startup | at most 10 | 1.64 | us | ss | 8.37 | met |
 | startup_slow_ramp | at most 10 | 0 | us | ss | 10 | met |
 | startup_late_iref | at most 10 | 2.79 | us | ss | 7.21 | met |
@@ -96,11 +96,34 @@ from 9 to 10.5 um met the stretch row cutoff_top and gave the CMFB loop, the noi
 the DC gain more margin, at the cost of THD (thd from -48.9 to -44.1 dBc, design notes, stretch
 rows).
 
-The CI run of 553da44 on a clean clone gave the same figures and verdicts, and took 28.6 minutes of
-wall time and 183 CPU-minutes on 8 cores with nothing else running: 23.2 minutes in the filter's
-rows and 3 in its planted faults. The three function runs (about 10 minutes each) start after the
-cutoff, DC-gain and THD runs and end last, and the project's longest rows start right after
-them.
+Every other figure equals the CI run of 8d1a672, since the circuit is unchanged. The function
+bench's shorter windows moved its figures by 0.02 dB at most. Over the thd row's five samples the
+differential output offset is -0.9 mV on average with a sigma of 10.9 mV (thd bench, `offset_mv`),
+and THD follows its size.
+
+The CI run of 140329f took 14.5 minutes of wall time and 88 CPU-minutes (user and system) on 8
+cores with nothing else running, against 20 to 29 minutes and 121 to 183 CPU-minutes before the
+function bench was shortened. Each bench's cost is below, from the same run: the time from the
+first to the last file of each run folder under `build/signoff/nepta/spec/`, summed over the
+bench's runs (one ngspice process a run, so about its CPU time). The planted faults took another
+1.5 minutes and gm_cell's configuration under a minute of benches.
+
+| bench | runs | run-minutes | longest run, minutes |
+|---|---|---|---|
+| cutoff | 43 | 19.4 | 0.8 |
+| dcgain | 36 | 12.7 | 0.6 |
+| function | 3 | 12.3 | 4.3 |
+| thd | 9 | 10.0 | 1.2 |
+| bias_dac | 13 | 8.9 | 0.9 |
+| startup | 2 | 6.0 | 3.0 |
+| cmfb | 9 | 5.8 | 0.7 |
+| headroom | 2 | 2.4 | 1.2 |
+| noise | 9 | 1.7 | 0.3 |
+| model | 3 | 1.6 | 0.6 |
+| flow | 1 | 0.9 | 0.9 |
+| power | 1 | 0.7 | 0.7 |
+| gm_cell, top, logic | 5 | 0.3 | 0.1 |
+| cmfb_cell (gm_cell's configuration) | 9 | 0.5 | 0.1 |
 
 ## Use
 
@@ -148,7 +171,7 @@ every row, cell and fault that is not met or not built yet is listed with its re
 ![gm_cell layout](doc/gm_cell_layout.png)
 
 gm_cell is 168.2 x 68.3 um (11542 um2, the area figure of `signoff run signoff/gm_cell.toml` in the CI
-run of 553da44).
+run of 140329f).
 The bias units stand in one matched row, the input pair and the CMFB's sense pairs are common
 centroid with dummies, and each mirror diode stands among its units.
 
@@ -157,18 +180,26 @@ centroid with dummies, and each mirror diode stands among its units.
 Beyond the sign-off corners, `make crossings` runs the function and headroom benches at every
 process corner of the kit, both temperature ends and both supply ends, and each block's shortest
 bench at slow and cold, fast and hot at low supply, and with the passives against the
-transistors. All 60 cases ran once at commit 6624cb5, on the extracted gm_cell with the input pair
-at W = 9 um, before it was widened to 10.5 um. Every figure is in `doc/crossings.csv`, and
-`doc/crossings.rst` has one row a case with the command that made it.
-Everything held except the rows below, which `signoff/pending` lists with their causes.
+transistors. All 60 cases ran at commit 446c54c on the extracted gm_cell with the input pair at
+W = 10.5 um (20.7 minutes and 133 CPU-minutes on 8 cores). The headroom bench reads the output
+common mode at codes 0 and 15 in both ranges, and the function bench gives the AC gain of its
+passband tones beside the transient's. Every figure is in `doc/crossings.csv`, and
+`doc/crossings.rst` has one row a case with the command that made it. Everything held except the
+rows below, which `signoff/pending` lists with their causes.
 
 | case | row | figure | limit |
 |---|---|---|---|
-| every process at 125 C, both supplies | headroom | -311 to -463 mV (G3's output cascodes, diode cascodes), or -1000 mV where the output common mode at code 15 sits 100 to 123 mV above vcm and the bench takes the point as latched | at least 0 |
-| fs, -40 C, 1.62 and 1.98 V | headroom | -38 and -48 mV | at least 0 |
-| ss with low res and cap, ff with high, 27 C, 1.8 V | headroom | -35 and -188 mV | at least 0 |
-| tt, ss and fs at 125 C, both supplies | startup | not measured: the low range's output common mode sits 21 to 34 mV above vcm | within 20 mV |
-| ss, 125 C, 1.62 V | function_passband | -4.56 dB (low range, fixed code 9) | at least -3.5 dB |
+| tt, ss, fs at 125 C, both supplies, and sf at 125 C, 1.62 V | headroom | -1000 mV: the output common mode at code 15 sits 104 to 131 mV above vcm and the bench takes the point as latched | at least 0 |
+| ff at 125 C, both supplies; sf at 125 C, 1.98 V | headroom | -459 to -465 mV (diode cascodes and G3's output cascodes), -308 mV (diode cascodes) | at least 0 |
+| fs, -40 C, 1.62 and 1.98 V | headroom | -37 and -47 mV (diode cascodes) | at least 0 |
+| ss with low res and cap, ff with high, 27 C, 1.8 V | headroom | -37 and -187 mV | at least 0 |
+| tt, ss and fs at 125 C, both supplies | startup | not measured: the low range's output common mode sits 23 to 36 mV above vcm at code 9 | within 20 mV |
+| ss, 125 C, 1.62 V | function_passband | -3.77 dB (low range, fixed code 9; the AC response gives -3.72 dB) | at least -3.5 dB |
+
+An output stack that holds every one of these but the diode cascodes at ff and fs was studied on
+one cell and drawn (`doc/records/headroom_hot_4_stack_study.txt`, with its patch), but not kept:
+on the extracted cell the thd row's samples missed -40 dBc with it (design notes, the output
+stack at 125 C).
 
 ## Layout of the repository
 
