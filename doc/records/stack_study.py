@@ -1,18 +1,8 @@
 #!/usr/bin/env python3
 """Record for the filter at 125 C: one gm_cell's output stack at the hot and cold crossings.
 
-For each variant of ota_cm, at each crossing, code and range, one cell with its outputs held at
-vcm + 70 mV and at vcm - 70 mV (a 200 mVpp tone's peak with 20 mV of common-mode error), and the
-least |Vds| - |Vdsat| of every conducting device but the range switches over both points. It also
-prints G at 1 MHz, the mirror's lag at 20 MHz (outputs held at vcm) and the output common mode of
-the same cell with its inputs at vcm and 10 kOhm across its outputs.
-
-Run from a scratch folder. The headers are typed out here from the kit's corner files, as
-signoff writes them. The netlists come from build/xschem and spice/ of the project, or of the
-checkout that STUDY_ROOT names (the variants are edits of the committed netlists).
-
-usage: stack_study.py "VARIANT" [CROSSING ...]   (CROSSING as PROCESS:TEMP:VDD, default the four below;
-STUDY_CODES=0,9,15 sets the codes, 0 and 15 by default)
+usage: stack_study.py "VARIANT" [PROCESS:TEMP:VDD ...]   (STUDY_CODES=0,9,15 sets the codes;
+STUDY_ROOT names the checkout whose netlists the variants edit)
 """
 import os
 import re
@@ -22,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(os.environ.get("STUDY_ROOT", Path(__file__).resolve().parents[2]))
-KIT = "/opt/pdk/sky130A/libs.tech/combined"
+KIT = f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined"
 CROSSINGS = ["ff:125:1.62", "tt:125:1.62", "ss:-40:1.62", "tt:-40:1.62"]
 SWITCHES = re.compile(r"xm(s|sx|o|h|hf|cs|csx|co)[np]?\d*$")
 SWING = 0.07
