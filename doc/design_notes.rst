@@ -454,6 +454,11 @@ cannot saturate. Three findings on the way:
   them gave the headroom of the wide pair at the loop gain of the narrow one.
 * CMFB loads at L 0.7 put 10 to 25 mV on the common mode at every corner, because the copy and the
   diode sit 0.35 V apart. At L 1 the error is under 5 mV.
+* A vcp from a replica unit and cascode with both gates on vcp put the replica unit 100 to 350 mV
+  into triode, and the units with it, since the cascode's Vsg is above the hot unit's threshold. A
+  plain diode at the units' length (W 1.1, L 0.5) tracks them instead.
+* MBQ and MBS at L 0.5 made vcn rise with the supply, and the sink cascodes fell 35 to 53 mV into
+  triode at ss, 125 C, 1.98 V. At L 1 vcn follows the supply less.
 
 The change was drawn (``doc/records/headroom_hot_4_stack.patch``, DRC and LVS clean, 245.6 x 89.3
 um) but not kept. On the extracted cell the thd row's five samples failed in every variant that
@@ -484,7 +489,35 @@ Function bench tones
 
 The function bench now reads its windows 0.4 us long (3.5 to 3.9 us and 4.9 to 5.3 us, switch at
 4 us) and stops at 5.31 us, which took its CPU time down by 22 to 30% with every row's figure
-within 0.05 dB. It also prints the AC gain of each passband tone at the same code and point. The
+within 0.05 dB (``signoff sim signoff/nepta.toml function`` at tt, ss and ff on 23bded8, extracted,
+old deck against new). It also prints the AC gain of each passband tone at the same code and point. The
 transient reads up to 0.35 dB below the AC at ss and -40 C in the high range, because the four
 tones together (100 mV peak, differential) compress the gain. At a tenth of their level the two
 agree within 0.003 dB.
+
+Crossing rows out of their own conditions
+-----------------------------------------
+
+The crossings run of 446c54c judged the row cutoff_typ_lo at ss, -40 C, 1.62 V and found it missed
+(5.6%). The row states the typical part at 27 C and 1.8 V, but only its corners list said so, and
+the crossings judge a row out of its conditions by its ``at`` lists alone. The typical-part rows
+now carry ``at = {temp = [27], vdd = [1.8]}``, and ``benches/crossings.py --judge-again`` judged
+the same runs again without simulating them. The held-code row at -40 C (cutoff_temp_lo, 30%) is
+met there.
+
+Common-mode figures cut from the crossings table
+------------------------------------------------
+
+The headroom bench first printed the output common mode of every case as a figure (32 of them).
+signoff's summary line of a run shows about 30 figures and counts the rest, so the crossings
+script, which reads that line, would have lost ``sat_margin_mv``'s neighbours and
+``cm_offset_mv``. The per-case common modes are now plain lines in the bench's log, and
+``cm_offset_mv`` (the largest) is the one figure.
+
+Locked limits for the drawn DAC
+-------------------------------
+
+The first CI run of this work failed on signoff's ``lock`` check, since the shared lock had gained
+``bias_dac.limits.toml`` and the project had not copied it. It is now copied unchanged, and
+bias_dac, which is not drawn yet, stands in ``signoff/pending``.
+

@@ -77,64 +77,53 @@ def add(text, lines):
 #   sink=W/L       the output sinks and the cmc diode devices (MQ, MND)
 #   vcn=W/L        the diode that sets vcn (MBN)
 #   vrp=W/L        the PMOS diode and source that feed vcn (MBQ, MBS)
+# W/L settings: the devices that each one sizes, in ota_cm (0) and cmfb_dda (1)
+SIZED = {
+    "unit": [(0, "MU[np][1-4]|MD[np]")],
+    "cascode": [(0, "MK[np][1-4]|MDC[np]")],
+    "vcp": [(0, "MBP")],
+    "sense": [(1, "M[AB][12]")],
+    "biasunit": [(0, "MB[0-9]+|MT[0-9]+|MBC[0-9]+|MBR[0-9]+"), (1, "MT[ab][0-9]+")],
+    "load": [(1, "MP[DMQ]")],
+    "vrp": [(0, "MBQ|MBS")],
+    "pair": [(0, "M[12][ab]")],
+    "sink": [(0, "MQ[np][1-4][ab]|MND2?")],
+    "vcn": [(0, "MBN")],
+}
+
+
 def variant_netlists(words, ota, cmfb):
+    netlists = [ota, cmfb]
     for word in words:
         if word == "committed":
             continue
         setting, value = word.split("=")
-        if setting == "unit":
+        if setting in SIZED:
             width, length = value.split("/")
-            ota = resize(ota, "MU[np][1-4]|MD[np]", length, width)
-        elif setting == "cascode":
-            width, length = value.split("/")
-            ota = resize(ota, "MK[np][1-4]|MDC[np]", length, width)
-        elif setting == "vcp":
-            width, length = value.split("/")
-            ota = resize(ota, "MBP", length, width)
-        elif setting == "sense":
-            width, length = value.split("/")
-            cmfb = resize(cmfb, "M[AB][12]", length, width)
-        elif setting == "biasunit":
-            width, length = value.split("/")
-            ota = resize(ota, "MB[0-9]+|MT[0-9]+|MBC[0-9]+|MBR[0-9]+", length, width)
-            cmfb = resize(cmfb, "MT[ab][0-9]+", length, width)
-        elif setting == "load":
-            width, length = value.split("/")
-            cmfb = resize(cmfb, "MP[DMQ]", length, width)
+            for index, names in SIZED[setting]:
+                netlists[index] = resize(netlists[index], names, length, width)
         elif setting == "degenerate":
             # each sense device on its own half of the tail, the halves joined by a poly resistor
+            cmfb = netlists[1]
             for pair, outer in (("a", "MA2"), ("b", "MB2")):
                 cmfb, count = re.subn(rf"(?m)^(X{outer} \S+ \S+) s{pair} ", rf"\1 s{pair}2 ", cmfb)
                 cmfb, moved = re.subn(rf"(?m)^(XMT{pair}[4-7]) s{pair} ", rf"\1 s{pair}2 ", cmfb)
                 if count != 1 or moved != 4:
                     sys.exit("degenerate: the CMFB's pairs are not as expected")
                 cmfb = cmfb.replace("\n.ends", f"\nXRS{pair} s{pair} s{pair}2 vss sky130_fd_pr__res_high_po W=0.69 L={value} mult=1 m=1\n.ends", 1)
-        elif setting == "vrp":
-            width, length = value.split("/")
-            ota = resize(ota, "MBQ|MBS", length, width)
+            netlists[1] = cmfb
         elif setting == "cmc_double":
             # the cmc diode twice (two sink devices with their resistors and cascodes), fed by a copy
             # of twice the CMFB's current, for twice the diode's gm on the same gate load
-            ota = add(ota, ["XMND2 nb2 cmc nr2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1",
-                            "XRND2 vss nr2 vss sky130_fd_pr__res_high_po W=0.69 L=1 mult=1 m=1",
-                            "XMNDC2 cmc vcn nb2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1 m=1"])
-            text_m = re.search(r"(?m)^XMPM .* L=(\S+) W=(\S+) ", cmfb)
-            cmfb = resize(cmfb, "MPM", text_m[1], 2 * float(text_m[2]))
-        elif setting == "pair":
-            width, length = value.split("/")
-            ota = resize(ota, "M[12][ab]", length, width)
-        elif setting == "sink":
-            width, length = value.split("/")
-            ota = resize(ota, "MQ[np][1-4][ab]|MND2?", length, width)
-        elif setting == "vcn":
-            width, length = value.split("/")
-            ota = resize(ota, "MBN", length, width)
-        elif setting == "vcp_units":
-            ota = drop(ota, "MBC[0-9]+")
-            ota = add(ota, [fet(f"MBC{k}", "vcp", "ib", "vss", "vss", "nfet_01v8", 2, 5) for k in range(int(value))])
+            netlists[0] = add(netlists[0], [
+                "XMND2 nb2 cmc nr2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1",
+                "XRND2 vss nr2 vss sky130_fd_pr__res_high_po W=0.69 L=1 mult=1 m=1",
+                "XMNDC2 cmc vcn nb2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048 sa=0 sb=0 sd=0 mult=1 m=1"])
+            found = re.search(r"(?m)^XMPM .* L=(\S+) W=(\S+) ", netlists[1])
+            netlists[1] = resize(netlists[1], "MPM", found[1], 2 * float(found[2]))
         else:
             sys.exit(f"unknown setting {setting}")
-    return ota, cmfb
+    return netlists
 
 
 def devices_of(text):
