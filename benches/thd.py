@@ -3,8 +3,6 @@
 
 import sys
 
-import numpy as np
-
 from nepta import measure, raw
 from nepta.bench import Run, trimmed
 
@@ -13,12 +11,6 @@ PERIODS = 4
 # Steps of 4 ns give 250 points a period. Against 1 ns steps they moved THD by 0.001 dB at most
 # (tt, ss and ff, hot and cold, both swings), and each transient takes under a third of the time.
 STEP = 4e-9
-
-
-def mean_over_periods(time, signal):
-    """Time average of a signal over the periods that the THD is taken from."""
-    window = time >= time[-1] - PERIODS / TONE
-    return np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0])
 
 
 def main():
@@ -43,7 +35,8 @@ def main():
             print(f"{name} = {value:.3f}")
             # Over mismatch the HD2 follows the differential offset, so the datasheet gives both.
             if name == "thd_dbc":
-                offset = mean_over_periods(plot.scale.real, plot["d"].real)
+                time = plot.scale.real
+                offset = measure.time_average(time, plot["d"].real, time[-1] - PERIODS / TONE, time[-1])
                 print(f"offset_mv = {offset * 1e3:.3f}")
     return 0
 

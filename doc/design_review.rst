@@ -214,7 +214,8 @@ the reason for none, and the row, bench or run that covers it.
      - high
      - A CPU budget a configuration, the function bench made cheaper first, mended start-up
        crossings on the start-up deck, the ladder's rows mostly AC.
-     - the function bench's windows (22 to 30% less CPU a run); the README's cost table
+     - the function bench's windows (22 to 30% less CPU a run, signoff sim at tt, ss and ff,
+       extracted); the README's cost table
    * - DR-26
      - The function bench at ff reads +15.8 and -15.1 mV of common mode, and the crossings 21 to
        34 mV at 125 C, code 9 (100 to 123 mV at code 15).
@@ -227,7 +228,8 @@ the reason for none, and the row, bench or run that covers it.
        -3.5 dB.
      - medium
      - The function bench prints the AC gain of each passband tone at the same code and point and
-       the difference. On today's netlists the two agree within 0.35 dB (tone compression).
+       the difference. In the crossings run of 446c54c (extracted) the two agree within 0.35 dB
+       (tone compression).
      - function bench figures ``passband_lo_diff_db`` and ``passband_hi_diff_db``
    * - DR-28
      - The headroom row is out of reach because of the diode cascodes at ff, but the output
@@ -240,8 +242,9 @@ the reason for none, and the row, bench or run that covers it.
    * - DR-29
      - The wider input pair met a stretch row at the cost of 4.8 dB of THD.
      - medium
-     - THD margin comes first: a pair of W 9 gains 2 dB and W 8 gains 5 dB on the study's stack,
-       but W 9 fails the noise row and W 8 the tail's headroom at 125 C. The committed W 10.5 stays.
+     - THD margin comes first: on the study's stack, drawn and extracted, a pair of W 9 gains 2 dB
+       and W 8 gains 5 dB, but W 9 fails the noise row and W 8 the tail's headroom at 125 C. The
+       committed W 10.5 stays.
      - rows thd, thd_corners, noise; design notes (output stack at 125 C)
    * - DR-30
      - The crossings ran once, with the older pair, and no case is held by CI.
@@ -252,8 +255,8 @@ the reason for none, and the row, bench or run that covers it.
    * - DR-31
      - The filter's benches take 121 CPU-minutes and the function runs set the critical path.
      - high
-     - The function bench's windows and run are shorter (22 to 30% less CPU a run), before any row
-       is added.
+     - The function bench's windows and run are shorter (22 to 30% less CPU a run, signoff sim at
+       tt, ss and ff, extracted), before any row is added.
      - the README's cost table
    * - DR-32
      - THD over mismatch is HD2 from the output offset (sigma about 10 mV), and the worst of 20

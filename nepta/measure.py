@@ -167,6 +167,21 @@ def settling_time(time, signal, target, band, start, stop):
     return float(window_time[last + 1] - start)
 
 
+def time_average(time, signal, start, stop):
+    """Time average of the signal over [start, stop] (trapezoids, so uneven steps count by length)."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape:
+        raise MeasureError(f"time and signal differ in shape ({time.shape} and {signal.shape})")
+    _finite("signal", signal)
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or time[inside][-1] <= time[inside][0]:
+        raise MeasureError(f"fewer than two points between {start:.4g} and {stop:.4g} s")
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
 def loop_gain(voltage_ratio, current_ratio):
     """Loop gain from the two injections at one break (Middlebrook): T = (Tv Ti - 1) / (Tv + Ti + 2)."""
     voltage_ratio = np.asarray(voltage_ratio, dtype=complex)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from cases.responses import biquad, distorted_sine, uneven_time
-from nepta.measure import MeasureError, cutoff, gain_db, thd
+from nepta.measure import MeasureError, cutoff, gain_db, thd, time_average
 
 FREQ = np.logspace(4, 9, 101)
 BUTTERWORTH_Q = 2**-0.5
@@ -102,3 +102,22 @@ def test_thd_refuses_too_many_periods():
     time = np.linspace(0, 5e-6, 1000)
     with pytest.raises(MeasureError, match="do not fit"):
         thd(time, np.sin(2 * np.pi * 1e6 * time), 1e6, periods=6)
+
+
+def test_time_average_of_an_offset_sine():
+    time = np.linspace(0, 4e-6, 4001)
+    signal = 0.012 + 0.05 * np.sin(2 * np.pi * 1e6 * time)
+    assert time_average(time, signal, 0, 4e-6) == pytest.approx(0.012, abs=1e-6)
+    # a window of half a period is not the offset
+    assert time_average(time, signal, 0, 0.5e-6) == pytest.approx(0.012 + 0.1 / np.pi, rel=1e-3)
+
+
+@pytest.mark.parametrize("time, signal", [
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 1.0])),
+    (np.array([0.0, 2.0, 1.0]), np.array([0.0, 1.0, 2.0])),
+    (np.array([0.0, 1.0]), np.array([0.0, 1.0, 2.0])),
+    (np.array([5.0, 6.0]), np.array([0.0, 1.0])),
+])
+def test_time_average_refuses(time, signal):
+    with pytest.raises(MeasureError):
+        time_average(time, signal, 0, 2)
