@@ -106,7 +106,8 @@ cores with nothing else running, against 20 to 29 minutes and 121 to 183 CPU-min
 function bench was shortened. Each bench's cost is below, from the same run: the time from the
 first to the last file of each run folder under `build/signoff/nepta/spec/`, summed over the
 bench's runs (one ngspice process a run, so about its CPU time). The planted faults took another
-1.5 minutes and gm_cell's configuration under a minute of benches.
+1.5 minutes and gm_cell's configuration under a minute of benches. A last CI run, of 5b086c7 on a
+clean clone, gave the same figures and verdicts in 12.7 minutes and 77 CPU-minutes.
 
 | bench | runs | run-minutes | longest run, minutes |
 |---|---|---|---|
