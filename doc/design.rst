@@ -42,7 +42,7 @@ Pins
      - 0.9 V common mode from the ADC's reference
    * - iref
      - in
-     - 10 uA at 27 C into the IP, proportional to absolute temperature
+     - 10 uA at 27 C into the IP, proportional to absolute temperature, within the range that the datasheet gives under operating conditions
    * - trim_lo[3:0], trim_hi[3:0]
      - in
      - trim code of each range, static CMOS levels, code 0 is the lowest current
