@@ -28,6 +28,14 @@ SWEEP_BENCHES = ("function", "headroom")
 BLOCK_BENCHES = ("gm_cell", "bias_dac", "headroom", "function", "cmfb", "cutoff")
 BLOCK_CROSSINGS = (("ss", -40, 1.62), ("ff", 125, 1.62), ("ss_rc_low", 27, 1.8), ("ff_rc_high", 27, 1.8))
 
+# one bench at a crossing where it missed a row
+SINGLE_CASES = (("ss_rc_low", -40, 1.62, "cmfb"),)
+
+# the thd row's mismatch samples where no row runs them: cold, typical and fast
+SAMPLED_BENCH = "thd"
+SAMPLES = 5
+SAMPLED_CROSSINGS = (("tt", -40, 1.62), ("tt", -40, 1.98), ("ff", -40, 1.62))
+
 # Corners that the sign-off lacks. sf and fs take the typical resistors and capacitors, and the two
 # passive crossings put the transistors against the opposite resistor and capacitor corner.
 ADDED_CORNERS = {
@@ -38,7 +46,7 @@ ADDED_CORNERS = {
 }
 
 # longest first, so that the last runs are short ones
-COST_ORDER = ("function", "bias_dac", "cmfb", "cutoff", "headroom", "gm_cell")
+COST_ORDER = ("thd", "function", "bias_dac", "cmfb", "cutoff", "headroom", "gm_cell")
 
 ROW_LINE = re.compile(r"^row (?P<name>\S+), (?P<status>[^:]+): (?P<rest>.*)$")
 JUDGED = re.compile(r"^(?P<value>\S+)(?: (?P<unit>[^()]*?))? \((?P<limit>[^)]*)\) at (?P<where>.+)$")
@@ -60,18 +68,35 @@ class Case:
     temp: float
     vdd: float
     bench: str
+    samples: int = 0
 
     @property
     def folder(self):
-        return Path("build/crossings") / f"{self.corner}_{self.temp:g}_{self.vdd:g}" / self.bench
+        name = f"{self.bench}_samples" if self.samples else self.bench
+        return Path("build/crossings") / f"{self.corner}_{self.temp:g}_{self.vdd:g}" / name
+
+    @property
+    def label(self):
+        return f"{self.bench}, {self.samples} samples" if self.samples else self.bench
+
+
+def project_corners():
+    """{name: corner} of the locked limits and of the project's configuration."""
+    found = {}
+    for path in (ROOT / LIMITS, ROOT / CONFIG):
+        for entry in tomllib.loads(path.read_text()).get("corner", []):
+            found[entry["name"]] = entry
+    return found
 
 
 def corners():
     """{name: corner} of the sign-off's corners and the added ones."""
-    found = {entry["name"]: entry for entry in tomllib.loads((ROOT / LIMITS).read_text())["corner"]}
+    found = project_corners()
     for name, keys in ADDED_CORNERS.items():
         if name in found:
-            raise CrossingError(f"{LIMITS} already has a corner {name}")
+            if any(found[name].get(key, "typical") != value for key, value in keys.items()):
+                raise CrossingError(f"the project already has a corner {name}, unlike the crossings' own")
+            continue
         found[name] = {"name": name, **keys}
     return found
 
@@ -87,6 +112,8 @@ def all_cases():
              for process in PROCESSES for temp in TEMPS for vdd in SUPPLIES for bench in SWEEP_BENCHES]
     for corner, temp, vdd in BLOCK_CROSSINGS:
         cases += [Case(corner, temp, vdd, bench) for bench in BLOCK_BENCHES if Case(corner, temp, vdd, bench) not in cases]
+    cases += [Case(*case) for case in SINGLE_CASES if Case(*case) not in cases]
+    cases += [Case(corner, temp, vdd, SAMPLED_BENCH, SAMPLES) for corner, temp, vdd in SAMPLED_CROSSINGS]
     return cases
 
 
@@ -114,7 +141,10 @@ def chosen_cases(texts, benches=()):
 def configuration(folder):
     """A configuration that includes the project's and adds the corners that it lacks."""
     lines = [f'include = "{CONFIG}"']
+    own = project_corners()
     for name, keys in ADDED_CORNERS.items():
+        if name in own:
+            continue
         lines += ["", "[[corner]]", f'name = "{name}"'] + [f'{key} = "{value}"' for key, value in keys.items()]
         lines += ["vdd = 1.8", "temp = 27"]
     path = folder / "crossings.toml"
@@ -127,7 +157,7 @@ def configuration(folder):
 
 def command(config, case, jobs=1):
     return ["signoff", "sim", str(config.relative_to(ROOT)), case.bench, "--corner", case.corner,
-            "--at", f"temp={case.temp:g}", "--at", f"vdd={case.vdd:g}", "--samples", "0", "-j", str(jobs),
+            "--at", f"temp={case.temp:g}", "--at", f"vdd={case.vdd:g}", "--samples", str(case.samples), "-j", str(jobs),
             "--out", str(case.folder)]
 
 
@@ -157,7 +187,8 @@ def parse_output(text, bench):
     """The rows that signoff judged and the figures that the bench printed, from signoff sim's output."""
     rows, figures = [], {}
     for line in text.splitlines():
-        if line.startswith(f"{bench} "):
+        # a summary over mismatch samples prints ranges, which its rows judge
+        if line.startswith(f"{bench} ") and not line.split(":", 1)[0].endswith(" mismatch"):
             figures.update((name, float(value)) for name, value in FIGURE.findall(line.split(":", 1)[-1]))
         match = ROW_LINE.match(line)
         if not match:
@@ -200,7 +231,7 @@ def run_case(config, case, corner):
     minutes = (time.monotonic() - started) / 60
     passives = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap") if key in corner) or "typical"
     where = dict(process=corner["process"], passives=passives, temp=f"{case.temp:g}", vdd=f"{case.vdd:g}",
-                 bench=case.bench, command=" ".join(line))
+                 bench=case.label, command=" ".join(line))
     print(f"{case.folder}: exit {done.returncode}, {minutes:.1f} min", flush=True)
     try:
         return [dict(where, **row) for row in case_rows(case, done, folder)]
@@ -217,7 +248,7 @@ def judge_again(case, corner):
         raise CrossingError(f"{log} is missing: run the case first")
     passives = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap") if key in corner) or "typical"
     where = dict(process=corner["process"], passives=passives, temp=f"{case.temp:g}", vdd=f"{case.vdd:g}",
-                 bench=case.bench, command=" ".join(command(folder.parent.parent / "crossings.toml", case)))
+                 bench=case.label, command=" ".join(command(folder.parent.parent / "crossings.toml", case)))
     done = subprocess.CompletedProcess([], 0, stdout=log.read_text(), stderr="")
     return [dict(where, **row) for row in case_rows(case, done, folder)]
 

@@ -22,7 +22,7 @@ Not a sign-off.
 def test_every_crossing_of_the_sweep_runs_both_benches():
     cases = crossings.all_cases()
     sweep = Counter((case.temp, case.vdd) for case in cases if case.bench == "function")
-    assert len(cases) == len(set(cases)) == 60
+    assert len(cases) == len(set(cases)) == 64
     assert {corner for corner, *_ in crossings.BLOCK_CROSSINGS} <= {case.corner for case in cases}
     assert sweep[(-40, 1.62)] == sweep[(125, 1.98)] == 5
     for corner, temp, vdd in crossings.BLOCK_CROSSINGS:
@@ -99,3 +99,36 @@ def test_judging_again_reads_the_saved_output(tmp_path, monkeypatch):
     assert [row["status"] for row in rows[:4]] == ["met", "not applicable", "met", "not measured"]
     assert rows[0]["passives"] == "res high, cap high" and rows[0]["temp"] == "-40"
     assert "--corner ss" in rows[0]["command"]
+
+
+SAMPLED_OUTPUT = """\
+thd tt temp=-40.0 vdd=1.62 mismatch: code_lo=8..9(sigma 0.447), thd_dbc=-45.786..-39.876(sigma 2.43)
+thd tt temp=-40.0 vdd=1.62: code_lo=9, thd_dbc=-48.381, offset_mv=0.001
+row thd, missed: -39.876 dBc (at most -40) at tt temp=-40.0 vdd=1.62 sample 4; 5 values from -45.786 to -39.876, 1 outside
+"""
+
+
+def test_sampled_cases_run_their_samples_apart_from_the_plain_ones():
+    sampled = [case for case in crossings.all_cases() if case.samples]
+    assert {(case.corner, case.temp, case.vdd) for case in sampled} == set(crossings.SAMPLED_CROSSINGS)
+    assert all(case.bench == "thd" and case.samples == 5 for case in sampled)
+    assert sampled[0].folder.name == "thd_samples" and sampled[0].label == "thd, 5 samples"
+    line = crossings.command(crossings.ROOT / "build" / "crossings" / "crossings.toml", sampled[0])
+    assert line[line.index("--samples") + 1] == "5"
+    assert crossings.Case("ss_rc_low", -40, 1.62, "cmfb") in crossings.all_cases()
+
+
+def test_ranges_over_samples_are_no_figures():
+    rows, figures = crossings.parse_output(SAMPLED_OUTPUT, "thd")
+    assert figures == {"code_lo": 9, "thd_dbc": -48.381, "offset_mv": 0.001}
+    assert rows[0]["value"] == "-39.876" and rows[0]["status"] == "missed"
+
+
+def test_a_corner_of_the_project_with_other_passives_fails(monkeypatch):
+    monkeypatch.setattr(crossings, "project_corners", lambda: {"ss_rc_low": {"name": "ss_rc_low", "process": "ss",
+                                                                             "res": "high", "cap": "low"}})
+    with pytest.raises(crossings.CrossingError, match="ss_rc_low"):
+        crossings.corners()
+    monkeypatch.setattr(crossings, "project_corners", lambda: {"ss_rc_low": {"name": "ss_rc_low", "process": "ss",
+                                                                             "res": "low", "cap": "low"}})
+    assert crossings.corners()["ss_rc_low"]["res"] == "low"
