@@ -521,3 +521,18 @@ The first CI run of this work failed on signoff's ``lock`` check, since the shar
 ``bias_dac.limits.toml`` and the project had not copied it. It is now copied unchanged, and
 bias_dac, which is not drawn yet, stands in ``signoff/pending``.
 
+
+Sink-gate switches below threshold at 1.62 V
+--------------------------------------------
+
+At ss with low resistors and capacitors, -40 C and 1.62 V, the CMFB loop at X had 43.6 degrees
+of margin in the high range at code 15 (row cmfb_pm_rc_low, extracted, signoff sim at 86c151c).
+The switches MH2 to MH4 pass cmc, about 0.85 V there, to the gates of sink units 2 to 4 with
+their own gate at vdd. At 1.62 V they sat just below threshold, 41 kOhm each, and with the four
+sink gates behind each that put a pole near 65 MHz, over the loop's crossover of about 50 MHz.
+Their resistance falls twentyfold by 1.8 V, so the margin fell with the supply, and the low range,
+which has no switch in its loop, kept 87 degrees. The capacitors' low corner raised the crossover
+towards that pole. The switches are now three times as wide (W 5.04), which gives 55.9 degrees at
+the same point on the extracted cell. A second cmc diode, a weaker or degenerated sense pair and
+longer lead resistors each gave 2 to 5 degrees on the schematic and left the fall with supply in
+place (``doc/records/cmfb_pm_rc_low_study.txt``).

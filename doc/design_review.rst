@@ -9,7 +9,7 @@ noise change doubled the capacitors and the current and gave gm_cell a pin of it
 requirements, the architecture and that change were read once more, without simulating, which
 gave R-1 to R-4. The plan's change for 125 C, a drawn bias_dac, a third range and a fourth-order
 ladder was read once, which gave DR-21 to DR-25, and a reading of the landed netlists, records and
-a clean-clone CI run gave DR-26 to DR-32. Each row gives the failing case, its severity, the fix or
+a clean-clone CI run gave DR-26 to DR-32. DR-33 on are faults that later runs found. Each row gives the failing case, its severity, the fix or
 the reason for none, and the row, bench or run that covers it.
 
 .. list-table::
@@ -266,3 +266,8 @@ the reason for none, and the row, bench or run that covers it.
        sinks alone cannot give 6 dB, and each sink size that halves their share cost the loop 10 to
        25 degrees of margin (design notes, offset over mismatch). Not fixed.
      - rows thd, thd_corners; figure ``thd.offset_mv``
+   * - DR-33
+     - The CMFB loop at X had 43.6 degrees at ss with low passives, -40 C, 1.62 V, code 15.
+     - high
+     - The sink-gate switches sat below threshold. Three times as wide, they give 55.9 degrees.
+     - row cmfb_pm_rc_low

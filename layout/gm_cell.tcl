@@ -16,7 +16,7 @@ array set size {
     sink         {nfet_01v8        5    0.5  1}
     sinkcascode  {nfet_01v8        6    0.5  1}
     degeneration {res_high_po_0p69 0.69 1    1}
-    sinkswitch   {nfet_01v8_lvt    1.68 0.15 1}
+    sinkswitch   {nfet_01v8_lvt    5.04 0.15 1}
     sinkoff      {nfet_01v8_lvt    0.84 0.15 1}
     vcpdiode     {pfet_01v8_lvt    1    3    1}
     vrpdiode     {pfet_01v8_lvt    2    1    1}

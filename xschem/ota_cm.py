@@ -81,9 +81,12 @@ for side, out in (("n", "outn"), ("p", "outp")):
 # sink gates of units 2-4, one node a unit for both sides
 # Switches a side apart put their channel noise on the sinks differentially: 18% of the noise at
 # ss and 125 C. Shared, it is common mode and cancels.
+# At ss, -40 C and 1.62 V the switch passes cmc (0.85 V) just below its threshold. W 5.04 holds it
+# at 6.6 kOhm. At W 1.68 it was 41 kOhm, and with its four sink gates that put a pole on the
+# crossover of the CMFB loop at X in the high range.
 for k in range(2, 5):
-    sheet.fet(f"MH{k}", "nfet_01v8_lvt", f"h{k}", "rng", "cmc", "vss", 1.68, 0.15, 1,
-              "lvt, to pass cmc at about 0.9 V at ss and -40 C. It drives four sink gates." if k == 2 else "")
+    sheet.fet(f"MH{k}", "nfet_01v8_lvt", f"h{k}", "rng", "cmc", "vss", 5.04, 0.15, 1,
+              "lvt, to pass cmc at about 0.85 V at ss and -40 C. It drives four sink gates." if k == 2 else "")
     sheet.fet(f"MHF{k}", "nfet_01v8_lvt", f"h{k}", "rng_b", "vss", "vss", 0.84, 0.15, 1)
 
 # cmc diode: one sink device with its resistor and cascode, fixed in both ranges so that the sinks
