@@ -536,3 +536,23 @@ towards that pole. The switches are now three times as wide (W 5.04), which give
 the same point on the extracted cell. A second cmc diode, a weaker or degenerated sense pair and
 longer lead resistors each gave 2 to 5 degrees on the schematic and left the fall with supply in
 place (``doc/records/cmfb_pm_rc_low_study.txt``).
+
+THD over mismatch cold
+----------------------
+
+The thd row runs its five samples at tt and 27 C, and the cold rows run without mismatch, so no
+run had put the two together. The row thd_cold_samples does: the thd row's samples at ss (-40 C,
+1.62 V) and at ff, -40 C, 1.98 V. On the extracted cell it gives -34.95 dBc at ff, sample 4, and
+-39.9 at ss (signoff sim at 86c151c). The failing samples' output sits 10 to 14 mV off zero. X's
+current offset, from the mirrors and sinks of G1, G2 and G4, must be taken up by G4's pair, whose
+input is the output, so that pair runs off balance, and its curvature, largest cold and at ff's
+low trim codes, turns the offset into second harmonic. Even a 2.9 mV sample reaches only -40.8 dBc
+at ff.
+
+Three attempts were run on the schematic with ten samples at each corner
+(``doc/records/thd_cold_*.txt``). A longer pair (L 2.65) is more linear but needs more current for
+the same gm, which the high range's four units copy, so the power at tt reaches 3.23 mW. Mirror
+devices of twice the area (W 14, L 0.7, cascodes W 12, L 0.35) cut the offset by a fifth, and
+that is the most area that the high range's lag of 15 degrees at 20 MHz allows. Both together
+reach -37.6 dBc at ff, 2.4 dB short, and go 0.7 degrees over the lag budget. The row stays
+unmet, and the committed sizes are kept.

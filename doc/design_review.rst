@@ -271,3 +271,9 @@ the reason for none, and the row, bench or run that covers it.
      - high
      - The sink-gate switches sat below threshold. Three times as wide, they give 55.9 degrees.
      - row cmfb_pm_rc_low
+   * - DR-34
+     - THD over mismatch misses -40 dBc cold: -34.95 dBc at ff, -40 C, 1.98 V.
+     - high
+     - Not fixed. Pair linearity costs power and mirror area costs lag, and three attempts leave
+       ff 2.4 dB short at best.
+     - row thd_cold_samples (out of reach)
