@@ -149,7 +149,7 @@ Three records are too long for CI and run as make targets, with their results co
 | target | what it runs | record |
 |---|---|---|
 | `make sampler` | the whole filter with its ADC sampler clocked at 100 MS/s, both ranges, tt | `doc/sampler_run.csv` |
-| `make crossings` | the function and headroom benches at every process corner, temperature end and supply end, and each block's shortest bench at four crossings | `doc/crossings.csv`, `doc/crossings.rst` |
+| `make crossings` | the function and headroom benches at every process corner, temperature end and supply end, each block's shortest bench at four crossings, the cmfb bench at ss with low passives, -40 C, 1.62 V, and the thd row's samples at tt and ff, -40 C | `doc/crossings.csv`, `doc/crossings.rst` |
 | `make model_records` | the Verilog-A model fitted at tt, ss and ff: cutoff against code with the production trim, THD against swing and tone, and the response to 1 GHz beside the extracted cells' | `doc/model_calibration.csv`, `doc/model_thd.csv`, `doc/model_response.csv` |
 
 The project needs these tools, which the machine's image carries: ngspice, xschem, Magic, Netgen,
@@ -179,14 +179,15 @@ centroid with dummies, and each mirror diode stands among its units.
 ## Crossings
 
 Beyond the sign-off corners, `make crossings` runs the function and headroom benches at every
-process corner of the kit, both temperature ends and both supply ends, and each block's shortest
-bench at slow and cold, fast and hot at low supply, and with the passives against the
-transistors. All 60 cases ran at commit 446c54c on the extracted gm_cell with the input pair at
-W = 10.5 um (20.7 minutes and 133 CPU-minutes on 8 cores). The headroom bench reads the output
-common mode at codes 0 and 15 in both ranges, and the function bench gives the AC gain of its
-passband tones beside the transient's. Every figure is in `doc/crossings.csv`, and
-`doc/crossings.rst` has one row a case with the command that made it. Everything held except the
-rows below, which `signoff/pending` lists with their causes.
+process corner of the kit, both temperature ends and both supply ends, each block's shortest bench
+at slow and cold, fast and hot at low supply, and with the passives against the transistors, the
+cmfb bench at ss with low passives, -40 C and 1.62 V, and the thd row's mismatch samples at tt and
+ff, -40 C. All 64 cases ran at commit 237c7d5 on the extracted gm_cell (52 minutes with four cases
+at a time, 206 minutes summed over the cases).
+The headroom bench reads the output common mode at codes 0 and 15 in both ranges, and the function
+bench gives the AC gain of its passband tones beside the transient's. Every figure is in
+`doc/crossings.csv`, and `doc/crossings.rst` has one row a case with the command that made it.
+Everything held except the rows below, which `signoff/pending` lists with their causes.
 
 | case | row | figure | limit |
 |---|---|---|---|
@@ -196,6 +197,7 @@ rows below, which `signoff/pending` lists with their causes.
 | ss with low res and cap, ff with high, 27 C, 1.8 V | headroom | -37 and -187 mV | at least 0 |
 | tt, ss and fs at 125 C, both supplies | startup | not measured: the low range's output common mode sits 23 to 36 mV above vcm at code 9 | within 20 mV |
 | ss, 125 C, 1.62 V | function_passband | -3.77 dB (low range, fixed code 9; the AC response gives -3.72 dB) | at least -3.5 dB |
+| tt, -40 C, 1.62 and 1.98 V; ff, -40 C, 1.62 V | thd, 5 samples | -37.8, -37.7 and -35.0 dBc | at most -40 dBc |
 
 An output stack that holds every one of these but the diode cascodes at ff and fs was studied on
 one cell and drawn (`doc/records/headroom_hot_4_stack_study.txt`, with its patch), but not kept:
