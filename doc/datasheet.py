@@ -51,6 +51,8 @@ CHARACTERISTICS = [
     ("DC gain, high range", ["dc_gain_hi", "dc_gain_hi_corners"], "-40, 27 and 125 C, trimmed code", "extracted"),
     ("THD, 100 mVpp", ["thd", "thd_corners", "thd_ff_cold"], "1 MHz differential, low range, trimmed code",
      "extracted"),
+    ("THD, 100 mVpp, over mismatch cold", ["thd_cold_samples"], "as above, 5 samples at ss and ff, -40 C",
+     "extracted"),
     ("THD, 200 mVpp", ["thd_200"], "1 MHz differential, low range, trimmed code", "extracted"),
     ("Input-referred noise", ["noise"], "1 kHz to 20 MHz, high range, -40 to 125 C", "extracted"),
     ("Stopband rejection", ["function_tt", "function"], "passband tone over a tone at ten times the cutoff",
@@ -59,7 +61,8 @@ CHARACTERISTICS = [
     ("Power", ["power"], "high range, trimmed code, tt", "extracted"),
     ("Start-up", ["startup", "startup_slow_ramp", "startup_late_iref"],
      "1 us and 100 us supply ramps, iref 2 us late", "extracted"),
-    ("CMFB phase margin", ["cmfb_pm"], "each integrator node, both ranges, codes 0 and 15", "extracted"),
+    ("CMFB phase margin", ["cmfb_pm", "cmfb_pm_rc_low"],
+     "each integrator node, both ranges, codes 0 and 15, every corner", "extracted"),
     ("Saturation margin of the signal path", ["headroom"], "100 and 200 mVpp tones, codes 0 and 15", "extracted"),
     ("Mirror ratio, high over low range", ["mirror_ratio"], "one gm_cell at code 8", "extracted"),
     ("Bias DAC largest step", ["dac_step", "dac_step_samples"], "all 16 codes", "schematic"),
@@ -165,6 +168,35 @@ def untrimmed_spread(run):
     if not spread:
         raise DatasheetError(f"no cutoff runs at 27 C under {run}/spec/cutoff")
     return {band: (min(found), max(found)) for band, found in spread.items()}
+
+
+def mismatch_table(run):
+    """Worst THD and the offset's sigma over each set of the thd bench's mismatch samples."""
+    corners = {entry["name"]: entry for path in LIMITS for entry in tomllib.loads(path.read_text()).get("corner", [])}
+    groups = {}
+    for log in sorted((Path(run) / "spec" / "thd").glob("*_sample_*/command.log")):
+        text = log.read_text()
+        thd = re.search(r"(?m)^thd_dbc = (\S+)$", text)
+        offset = re.search(r"(?m)^offset_mv = (\S+)$", text)
+        if not thd or not offset:
+            raise DatasheetError(f"{log}: no thd_dbc or offset_mv")
+        groups.setdefault(log.parent.name.rsplit("_sample_", 1)[0], []).append((float(thd[1]), float(offset[1])))
+    if not groups:
+        raise DatasheetError(f"no thd runs over mismatch samples under {run}/spec/thd")
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - temperature (C)", "     - supply (V)",
+             "     - samples", "     - worst THD (dBc)", "     - offset sigma (mV)", "     - largest offset (mV)"]
+    for name, found in groups.items():
+        conditions = dict(re.findall(r"_(temp|vdd)_([-0-9.]+)", name))
+        corner = corners.get(name.split("_temp_")[0].split("_vdd_")[0])
+        if corner is None:
+            raise DatasheetError(f"thd run {name} is at no corner of the configuration")
+        offsets = [offset for _, offset in found]
+        cells = [corner["name"], f"{float(conditions.get('temp', corner['temp'])):g}",
+                 f"{float(conditions.get('vdd', corner['vdd'])):g}", str(len(found)),
+                 f"{max(thd for thd, _ in found):.2f}", f"{stdev(offsets):.1f}" if len(found) > 1 else "-",
+                 f"{max(offsets, key=abs):+.1f}"]
+        lines += [f"   * - {cells[0]}", *(f"     - {cell}" for cell in cells[1:])]
+    return "\n".join(lines)
 
 
 def output_offset(run):
@@ -310,7 +342,7 @@ def transistor_cutoffs(run):
     """The transistor biquad's cutoff at the model bench's codes, as {(corner, band, code): MHz}."""
     found = {}
     for log in sorted((Path(run) / "spec" / "model").glob("*/command.log")):
-        corner = log.parent.name.split("_")[0]
+        corner = log.parent.name.split("_temp_")[0]
         for band, code, value in re.findall(r"(?m)^fc_(lo|hi)(\d+)_transistors_mhz = (\S+)$", log.read_text()):
             found[corner, band, int(code)] = float(value)
     if not found:
@@ -500,6 +532,7 @@ def main(argv):
               f".. |gm_cell_area| replace:: {area:.0f} um2", f".. |run| replace:: {label}",
               f".. |offset| replace:: mean {offset[0]:+.1f} mV, sigma {offset[1]:.1f} mV over {offset[2]} samples", "",
               *section("characteristics", characteristics_table(values, label)),
+              *section("mismatch", mismatch_table(run)),
               *section("area", area_table(area, float(flow_die))),
               *section("model", model_parameters(run)),
               *section("sampler", sampler_table()),

@@ -74,7 +74,9 @@ by a fixed cascoded diode that takes the CMFB's current, so the sinks follow the
 mirror. Each sink unit is two devices of the diode's size, and every sink device and the diode
 have about 1 kOhm of poly under their sources. That degeneration cuts the sinks' channel and flicker
 noise while the copy stays exact. The sink gates of units 2 to 4 are switched by one switch a unit
-for both sides, so the switches' own noise is common mode.
+for both sides, so the switches' own noise is common mode. At 1.62 V and -40 C a switch passes cmc
+just below its threshold, so it is wide (W 5.04 um) to keep its resistance and the pole that it
+makes with four sink gates away from the common-mode loop's crossover.
 
 The diodes are cascoded like the mirror units (a wide-swing diode), so that a diode and a unit see
 the same drain voltage. The cascodes are long (L = 0.7 um) because the hot lvt devices have the

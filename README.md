@@ -37,7 +37,7 @@ pairs. The design itself is described in [doc/design.rst](doc/design.rst).
 
 Every figure below is from the extracted layout: gm_cell as Magic extracts it, four times in the
 biquad, with bias_dac and the decoder from their schematics (signoff's table says "on the
-schematic" for that reason). The figures come from the CI run of commit 140329f on a clean clone
+schematic" for that reason). The figures come from the CI run of commit deffdea on a clean clone
 (`.ci/run`, which runs `signoff run signoff/nepta.toml` and `signoff run signoff/gm_cell.toml`),
 read from its `build/signoff/nepta/spec/table.md` and `report.json`. The margin is the distance of
 the worst figure from its limit. The cutoff rows are after the production trim at 27 C and 1.8 V,
@@ -61,19 +61,21 @@ run as minimum, typical and maximum, with the model's records and the plots.
 | thd | at most -40 | -44.13 | dBc | tt, sample 4 | 4.13 | met |
 | thd_corners | at most -40 | -48.38 | dBc | ss | 8.38 | met |
 | thd_ff_cold | at most -40 | -43.36 | dBc | ff, -40 C | 3.36 | met |
+| thd_cold_samples | at most -40 | -34.95 | dBc | ff, -40 C, 1.98 V, sample 4 | -5.05 | missed, out of reach (pending) |
 | thd_200 | at most -40 | -35.44 | dBc | ss | -4.56 | missed (stretch) |
-| noise | at most 250 | 227.7 | uVrms | ff, 125 C | 22.3 | met |
-| cmfb_pm | at least 50 | 52.44 | deg | ss, -40 C | 2.44 | met |
+| noise | at most 250 | 237.3 | uVrms | ss with low res and cap, 125 C | 12.7 | met |
+| cmfb_pm | at least 50 | 54.36 | deg | ff, -40 C | 4.36 | met |
+| cmfb_pm_rc_low | at least 50 | 55.92 | deg | ss with low res and cap, -40 C, 1.62 V | 5.92 | met |
 | power | at most 3 | 2.461 | mW | tt | 0.539 | met |
 | cutoff_top | at least 30 | 32.10 | MHz | tt | 2.10 | met (stretch) |
-| function_tt, function | at least 30 | 35.47 | dB | ff | 5.47 | met |
+| function_tt, function | at least 30 | 34.61 | dB | ss with low res and cap | 4.61 | met |
 | function_passband | at least -3.5 | -2.04 | dB | ss | 1.46 | met |
-| startup | at most 10 | 1.64 | us | ss | 8.37 | met |
+| startup | at most 10 | 1.63 | us | ss | 8.37 | met |
 | startup_slow_ramp | at most 10 | 0 | us | ss | 10 | met |
 | startup_late_iref | at most 10 | 2.79 | us | ss | 7.21 | met |
 | headroom | at least 0 | -458.6 | mV | ff | -458.6 | missed, out of reach (pending) |
 | mirror_ratio | 3.9 to 4.1 | 3.972 | | ff | 0.072 | met |
-| model_lo | -3 to 3 | -0.22 | % | tt | 2.78 | met |
+| model_lo | -3 to 3 | -0.22 | % | ss with low res and cap | 2.78 | met |
 | model_hi | -3 to 3 | 0.63 | % | ff | 2.37 | met |
 | dac_step | at most 10 | 9.695 | % | ss | 0.305 | met |
 | dac_step_samples | at most 10 | 9.858 | % | tt, sample 2 | 0.142 | met |
@@ -84,47 +86,50 @@ run as minimum, typical and maximum, with the model's records and the plots.
 | flow_violations | at most 0 | 0 | | flow | 0 | met |
 | flow_slack_slow | at least 0 | 0.817 | ns | slow corner, 5% derate | 0.817 | met |
 | flow_slack_fast | at least 0 | 0.308 | ns | fast corner, 5% derate | 0.308 | met |
-| cmfb_pm_cell | at least 50 | 59.89 | deg | ff, -40 C (`signoff/gm_cell.toml`, SIGNOFF PASS) | 9.89 | met |
+| cmfb_pm_cell | at least 50 | 58.86 | deg | ff, -40 C (`signoff/gm_cell.toml`, SIGNOFF PASS) | 8.86 | met |
 
 The planted faults (three in the filter's configuration, one in gm_cell's) were each caught in
 the same run. Untrimmed, at code 8 and 27 C, the cutoff error over the same runs is -4.6% to
 +25.4% in the low range and +1.2% to +46.9% in the high range, and the trim brings it within
 -2.3% to +2.8%. gm_cell is 11542 um2 (`gm_cell.area_um2` of the same run). The thinnest margins
 are the DAC's step over mismatch (0.14%, which the geometric law's own 9.68% step leaves) and the
-CMFB loop at X in the high range at code 15 (2.4 degrees, ss, -40 C). Widening the input pair
-from 9 to 10.5 um met the stretch row cutoff_top and gave the CMFB loop, the noise, the power and
-the DC gain more margin, at the cost of THD (thd from -48.9 to -44.1 dBc, design notes, stretch
-rows).
+CMFB loop at X in the high range (4.4 degrees, ff, -40 C). Widening the input pair from 9 to
+10.5 um met the stretch row cutoff_top and gave the CMFB loop, the noise, the power and the DC
+gain more margin, at the cost of THD (thd from -48.9 to -44.1 dBc, design notes, stretch rows).
 
-Every other figure equals the CI run of 8d1a672, since the circuit is unchanged. The function
-bench's shorter windows moved its figures by 0.02 dB at most. Over the thd row's five samples the
-differential output offset is -0.9 mV on average with a sigma of 10.9 mV (thd bench, `offset_mv`),
-and THD follows its size.
+The sign-off also runs a fourth corner, ss with low resistors and capacitors, for every row
+without a corner list of its own, since at -40 C and 1.62 V it had the CMFB loop's least margin
+(43.6 degrees before the sink-gate switches were widened, design notes). It gives the noise row's
+worst figure, 237.3 uVrms at 125 C. THD over mismatch misses -40 dBc at ss and ff, -40 C
+(thd_cold_samples), and three attempts show it out of reach in this OTA (design notes, THD over
+mismatch cold). Over the thd row's five samples at tt the differential output offset is -0.9 mV
+on average with a sigma of 10.9 mV (thd bench, `offset_mv`), and THD follows its size.
 
-The CI run of 140329f took 14.5 minutes of wall time and 88 CPU-minutes (user and system) on 8
-cores with nothing else running, against 20 to 29 minutes and 121 to 183 CPU-minutes before the
-function bench was shortened. Each bench's cost is below, from the same run: the time from the
-first to the last file of each run folder under `build/signoff/nepta/spec/`, summed over the
-bench's runs (one ngspice process a run, so about its CPU time). The planted faults took another
-1.5 minutes and gm_cell's configuration under a minute of benches. A last CI run, of 5b086c7 on a
-clean clone, gave the same figures and verdicts in 12.7 minutes and 77 CPU-minutes.
+The CI run of deffdea took 24.4 minutes of wall time and 156 CPU-minutes (user and system) on 8
+cores with nothing else running. The same runs as in the CI run of 140329f (14.5 minutes, 88
+CPU-minutes) took 1.4 to 1.5 times as long here, for example dcgain's 36 runs 18.0 against 12.7
+minutes, so this machine ran slower than that one. The new corner and the cold samples add about
+30 run-minutes. Each bench's cost is below, from the same run: the time from the first to the
+last file of each run folder under `build/signoff/nepta/spec/`, summed over the bench's runs (one
+ngspice process a run, so about its CPU time). The filter's benches sum to 148 run-minutes, over
+the plan's 120 for its configuration on this machine. The planted faults took another 2.5 minutes
+and gm_cell's configuration under a minute of benches (0.4 run-minutes).
 
 | bench | runs | run-minutes | longest run, minutes |
 |---|---|---|---|
-| cutoff | 43 | 19.4 | 0.8 |
-| dcgain | 36 | 12.7 | 0.6 |
-| function | 3 | 12.3 | 4.3 |
-| thd | 9 | 10.0 | 1.2 |
-| bias_dac | 13 | 8.9 | 0.9 |
-| startup | 2 | 6.0 | 3.0 |
-| cmfb | 9 | 5.8 | 0.7 |
-| headroom | 2 | 2.4 | 1.2 |
-| noise | 9 | 1.7 | 0.3 |
-| model | 3 | 1.6 | 0.6 |
+| cutoff | 45 | 30.6 | 1.1 |
+| thd | 20 | 28.8 | 1.7 |
+| function | 4 | 23.3 | 5.9 |
+| dcgain | 36 | 18.0 | 0.8 |
+| bias_dac | 14 | 14.7 | 1.7 |
+| cmfb | 13 | 11.4 | 1.2 |
+| startup | 2 | 10.0 | 5.1 |
+| headroom | 2 | 3.3 | 1.6 |
+| model | 4 | 3.0 | 0.8 |
+| noise | 12 | 2.7 | 0.3 |
+| power | 1 | 1.0 | 1.0 |
 | flow | 1 | 0.9 | 0.9 |
-| power | 1 | 0.7 | 0.7 |
-| gm_cell, top, logic | 5 | 0.3 | 0.1 |
-| cmfb_cell (gm_cell's configuration) | 9 | 0.5 | 0.1 |
+| gm_cell, top, logic | 6 | 0.4 | 0.1 |
 
 ## Use
 
