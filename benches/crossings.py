@@ -80,13 +80,18 @@ class Case:
         return f"{self.bench}, {self.samples} samples" if self.samples else self.bench
 
 
-def project_corners():
-    """{name: corner} of the locked limits and of the project's configuration."""
+def configured(table):
+    """{name: entry} of one list of tables ("corner", "spec") in the locked limits and the configuration."""
     found = {}
     for path in (ROOT / LIMITS, ROOT / CONFIG):
-        for entry in tomllib.loads(path.read_text()).get("corner", []):
+        for entry in tomllib.loads(path.read_text()).get(table, []):
             found[entry["name"]] = entry
     return found
+
+
+def project_corners():
+    """{name: corner} of the locked limits and of the project's configuration."""
+    return configured("corner")
 
 
 def corners():
@@ -163,11 +168,7 @@ def command(config, case, jobs=1):
 
 def spec_rows():
     """{row name: row} of the configuration, limits included."""
-    rows = {}
-    for path in (ROOT / LIMITS, ROOT / CONFIG):
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            rows[row["name"]] = row
-    return rows
+    return configured("spec")
 
 
 def outside(row, case):
