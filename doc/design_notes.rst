@@ -533,7 +533,7 @@ sink gates behind each that put a pole near 65 MHz, over the loop's crossover of
 Their resistance falls twentyfold by 1.8 V, so the margin fell with the supply, and the low range,
 which has no switch in its loop, kept 87 degrees. The capacitors' low corner raised the crossover
 towards that pole. The switches are now three times as wide (W 5.04), which gives 55.9 degrees at
-the same point on the extracted cell. A second cmc diode, a weaker or degenerated sense pair and
+the same point on the extracted cell (CI run of deffdea). A second cmc diode, a weaker or degenerated sense pair and
 longer lead resistors each gave 2 to 5 degrees on the schematic and left the fall with supply in
 place (``doc/records/cmfb_pm_rc_low_study.txt``).
 
@@ -556,3 +556,16 @@ devices of twice the area (W 14, L 0.7, cascodes W 12, L 0.35) cut the offset by
 that is the most area that the high range's lag of 15 degrees at 20 MHz allows. Both together
 reach -37.6 dBc at ff, 2.4 dB short, and go 0.7 degrees over the lag budget. The row stays
 unmet, and the committed sizes are kept.
+
+A fourth corner in the sign-off
+-------------------------------
+
+The row cmfb_pm_rc_low needs ss with low resistors and capacitors, so signoff/nepta.toml has a
+corner ss_rc_low, and every row without its own corner list runs there too. Two scripts read
+corners by name and broke on it. The crossings script added its own ss_rc_low, which signoff would
+have refused as a second corner of that name, so it now adds only the corners that the project
+lacks. The datasheet's model plot took a run's corner as the folder name up to the first
+underscore, which would have drawn ss_rc_low's transistor cutoffs over ss's. It now cuts the name
+at "_temp_". The corner and the cold THD samples add about 30 run-minutes, and the filter's
+benches summed to 148 run-minutes in the CI run of deffdea, over the plan's 120. The same runs as
+in the CI run of 140329f took 1.4 to 1.5 times as long on that machine, and nothing was cut.

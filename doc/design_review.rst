@@ -269,11 +269,13 @@ the reason for none, and the row, bench or run that covers it.
    * - DR-33
      - The CMFB loop at X had 43.6 degrees at ss with low passives, -40 C, 1.62 V, code 15.
      - high
-     - The sink-gate switches sat below threshold. Three times as wide, they give 55.9 degrees.
+     - The sink-gate switches sat below threshold. Three times as wide, they give 55.9 degrees
+       (extracted, CI run of deffdea).
      - row cmfb_pm_rc_low
    * - DR-34
-     - THD over mismatch misses -40 dBc cold: -34.95 dBc at ff, -40 C, 1.98 V.
+     - THD over mismatch misses -40 dBc cold: -34.95 dBc at ff, -40 C, 1.98 V (extracted, CI run of
+       deffdea).
      - high
      - Not fixed. Pair linearity costs power and mirror area costs lag, and three attempts leave
-       ff 2.4 dB short at best.
+       ff 2.4 dB short at best (schematic).
      - row thd_cold_samples (out of reach)

@@ -99,7 +99,8 @@ gain more margin, at the cost of THD (thd from -48.9 to -44.1 dBc, design notes,
 
 The sign-off also runs a fourth corner, ss with low resistors and capacitors, for every row
 without a corner list of its own, since at -40 C and 1.62 V it had the CMFB loop's least margin
-(43.6 degrees before the sink-gate switches were widened, design notes). It gives the noise row's
+(43.6 degrees, extracted, signoff sim at 86c151c, before the sink-gate switches were widened,
+design notes). It gives the noise row's
 worst figure, 237.3 uVrms at 125 C. THD over mismatch misses -40 dBc at ss and ff, -40 C
 (thd_cold_samples), and three attempts show it out of reach in this OTA (design notes, THD over
 mismatch cold). Over the thd row's five samples at tt the differential output offset is -0.9 mV
