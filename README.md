@@ -114,7 +114,8 @@ minutes, so this machine ran slower than that one. The new corner and the cold s
 last file of each run folder under `build/signoff/nepta/spec/`, summed over the bench's runs (one
 ngspice process a run, so about its CPU time). The filter's benches sum to 148 run-minutes, over
 the plan's 120 for its configuration on this machine. The planted faults took another 2.5 minutes
-and gm_cell's configuration under a minute of benches (0.4 run-minutes).
+and gm_cell's configuration under a minute of benches (0.4 run-minutes). A last CI run, of 70f1d0b
+on a clean clone, gave the same figures and verdicts in 25.4 minutes and 162 CPU-minutes.
 
 | bench | runs | run-minutes | longest run, minutes |
 |---|---|---|---|
