@@ -279,3 +279,8 @@ the reason for none, and the row, bench or run that covers it.
      - Not fixed. Pair linearity costs power and mirror area costs lag, and three attempts leave
        ff 2.4 dB short at best (schematic).
      - row thd_cold_samples (out of reach)
+   * - DR-35
+     - The datasheet's iref maximum holds only with the fixture's sampler switch (5.1 pF a side).
+     - low
+     - The datasheet states that load and that a lighter one lowers the maximum.
+     - datasheet, operating conditions
