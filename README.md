@@ -114,8 +114,12 @@ minutes, so this machine ran slower than that one. The new corner and the cold s
 last file of each run folder under `build/signoff/nepta/spec/`, summed over the bench's runs (one
 ngspice process a run, so about its CPU time). The filter's benches sum to 148 run-minutes, over
 the plan's 120 for its configuration on this machine. The planted faults took another 2.5 minutes
-and gm_cell's configuration under a minute of benches (0.4 run-minutes). A last CI run, of 70f1d0b
-on a clean clone, gave the same figures and verdicts in 25.4 minutes and 162 CPU-minutes.
+and gm_cell's configuration under a minute of benches (0.4 run-minutes). Later CI runs on clean
+clones gave the same figures and verdicts: 70f1d0b in 25.4 minutes and 162 CPU-minutes, e08975b
+in 28.9 and 180, and 8e378f3 in 33.9 and 219. The last is over the budget of 30 minutes and 200
+CPU-minutes. It ran the same runs, and each bench took 1.15 to 1.65 times as long as in the run
+of deffdea (dcgain 24.3 run-minutes, 206.5 in all), so the machine ran slower again. The filter's
+configuration has no margin left on a slow machine, and no bench has been made cheaper yet.
 
 | bench | runs | run-minutes | longest run, minutes |
 |---|---|---|---|
